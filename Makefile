@@ -1,0 +1,29 @@
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all build test signoff lock clean
+
+all: build signoff
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build: $(VENV)/done
+	$(PYTHON) -m papril.build
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# the LDO is still open, so its run may end SIGNOFF OPEN; the primitives must pass
+signoff: build
+	signoff run signoff/primitives.toml
+	signoff run signoff/ldo.toml
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build
