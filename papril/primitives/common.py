@@ -1,0 +1,32 @@
+"""Helpers shared by the primitive generators."""
+import numpy as np
+import laygo2
+
+MODELS = {"nmosHV": "sg13_hv_nmos", "pmosHV": "sg13_hv_pmos"}
+TAPS = {"nmosHV": "ptap1", "pmosHV": "ntap1"}
+
+
+def um(value_nm):
+    """SPICE length from nm, exact to the 10 nm grid."""
+    text = f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
+    return text + "u"
+
+
+def port(design, name, layer, xy):
+    """A port labelled in the top cell on its own copy of the metal under it."""
+    xy = np.sort(np.asarray(xy, dtype=int), axis=0)
+    pin = laygo2.object.physical.Pin(xy=xy, layer=[layer, "pin"], name=name, netname=name)
+    design.append(pin)
+    return pin
+
+
+def rect(design, layer, xy, netname=None):
+    shape = laygo2.object.physical.Rect(xy=np.sort(np.asarray(xy, dtype=int), axis=0), layer=[layer, "drawing"],
+                                        netname=netname)
+    design.append(shape)
+    return shape
+
+
+def subckt(name, ports, lines):
+    body = "\n".join(lines)
+    return f".subckt {name} {' '.join(ports)}\n{body}\n.ends {name}\n"
