@@ -93,3 +93,56 @@ not exist yet, the last column says so.
      - Every bench load is compliant: its current falls to zero as VOUT nears ground.
      - None yet: the pass_quarter fault and a unit test of the dc bench on a too-small pass
        device.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, with no simulation, found four more cases.
+Each held for the plan as written. None of the parts they concern is built yet, so each stands
+on signoff/pending with the rule the part must keep, and the last column names the test that
+must cover it once the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 10
+     - Every branch, the bias OTA included, takes its current from VREF/Rb, so the bias can rest
+       at zero current with VREF present. A 10 us VIN ramp injects enough current through
+       parasitic capacitance to start it, a 10 ms ramp does not, and the other benches start
+       from a solved operating point.
+     - serious
+     - A start-up branch feeds the OTA until Rb carries current, then turns off.
+     - None yet (papril:case:bias_startup): a startup run with a 10 ms ramp and the bias nodes
+       started at zero current, at every corner and at -40 C.
+   * - 11
+     - The step bench ends about 1.1 us after each edge. A 40 mV error that the EA removes with
+       a 3 us time constant is still 30 mV low at the end, so a recovery measured against the
+       trace's own end reads 0.2 us where the true figure is 1.6 us.
+     - serious
+     - Take both steady states from DC operating points at 0 and 100 mA, let VOUT settle before
+       each edge, run the trace well past 1 us, and fail a trace that ends unsettled.
+     - None yet (papril:case:step_window): the recovery measurement's tests with a synthetic
+       slow tail.
+   * - 12
+     - The startup figure is the time to stay within 1% of VOUT's own final value, so an output
+       latched at VIN (3.6 V) or dead at 0 V passes the row.
+     - serious
+     - Require the settled VOUT to lie within 1% of 2 x VREF, else print a failing figure.
+     - None yet (papril:case:startup_final_value): tests of the startup measurement on
+       waveforms stuck at 0 V and at VIN.
+   * - 13
+     - A 30 mV threshold and 30 mV gate offset turn a booster on at rest. In the planning probe
+       a conducting booster left about 25 degrees at light load, against 55 to 75 degrees when
+       off, but only the dc bench runs under mismatch and the EA hides the offset there.
+     - serious
+     - Run the loop bench at 0 and 1 mA, the step bench and the no-load current on the
+       fixed-seed mismatch samples at all three corners, with a short subset in CI. Size the
+       booster thresholds for a 3 sigma offset.
+     - None yet (papril:case:booster_mismatch): project rows with samples on the loop and step
+       benches.

@@ -127,3 +127,21 @@ def test_via_too_small_for_a_cut_fails():
 def test_odd_wire_width_is_refused():
     with pytest.raises(ValueError, match="odd"):
         grids.routing("g", "Metal1", "Metal2", [0], [0], [201], [200], 480, 480)
+
+
+@pytest.mark.parametrize("name", ["m1m2", "m3m2", "m3m4", "m5m4", "m5tm1", "tm2tm1"])
+def test_standard_grids_route_and_via_on_their_layers(name):
+    grid = grids.library()[name]
+    d = design()
+    d.route(grid, [[0, 1], [0, 4]])
+    d.route(grid, [[0, 2], [3, 2]])
+    d.via(grid, [0, 2])
+    layout, top = export.to_layout(d)
+    vertical, horizontal = grid.vlayer[0][0], grid.hlayer[0][0]
+    assert region(layout, top, vertical).count() >= 1
+    assert region(layout, top, horizontal).count() >= 1
+    # the via sits at the crossing, with a cut between the two metals
+    crossing = kdb.Point(*[int(v) for v in grid[0, 2]])
+    cuts = [c for c in ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
+            if region(layout, top, c).count()]
+    assert cuts and all(region(layout, top, c).bbox().center() == crossing for c in cuts)

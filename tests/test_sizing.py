@@ -186,11 +186,11 @@ def test_deck_bias():
 
 
 def test_parse_good_output():
-    assert sizing.parse_current((CASES / "sizing_good.log").read_text()) == pytest.approx(0.09953259)
+    assert sizing.parse_current((CASES / "sizing_good.txt").read_text()) == pytest.approx(0.09953259)
 
 
-@pytest.mark.parametrize("case", ["sizing_no_value.log", "sizing_bad_value.log", "sizing_nan_value.log",
-                                  "sizing_two_values.log"])
+@pytest.mark.parametrize("case", ["sizing_no_value.txt", "sizing_bad_value.txt", "sizing_nan_value.txt",
+                                  "sizing_two_values.txt"])
 def test_unparsable_output_raises(case):
     with pytest.raises(sizing.SizingError):
         sizing.parse_current((CASES / case).read_text())
