@@ -1,6 +1,5 @@
 """Placement and routing grids for SG13G2, in nm."""
 import numpy as np
-import laygo2
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 
 from papril.tech import vias
