@@ -45,7 +45,8 @@ not exist yet, the last column says so.
      - tests/test_sizing.py fails under 110 mA; the hand sizing picks 6 rows (4,800 um,
        121.6 mA with a 47 plus 48 mOhm strap budget). The row pass_current of
        signoff/primitives.toml holds the extracted array to 110 mA (121.4 mA at ss_hot), and
-       tests/test_pass_extracted.py compares it with the hand figure. The extracted dc bench of
+       tests/test_pass_extracted.py compares it with the hand figure, and the extracted strap
+       drop (55.6 and 57.2 mOhm) with the budget. The extracted dc bench of
        the whole LDO at ss_hot is still to come.
    * - 4
      - ss, 125 C, 3.0 V, 100 mA with MLS in the VIN well. Body effect raises VSG(MLS) to 1.2 to

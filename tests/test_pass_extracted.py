@@ -23,21 +23,24 @@ def extracted():
     return netlist
 
 
-def test_extracted_pass_current_matches_hand_sizing(extracted, tmp_path):
-    array, figures = sizing.pass_device()
-    corner = sizing.CORNERS[sizing.SIZING_CORNER]
-    deck = "\n".join([
-        "* extracted parray_pass at the sizing corner",
-        f".lib cornerMOShv.lib {corner.lib}",
-        f".temp {corner.temp}",
-        f".include {extracted}",
-        f"VIN vin 0 {corner.vin}",
-        f"VG g 0 {corner.vin - sizing.VSG}",
-        f"VOUT vout 0 {corner.vin - sizing.VSD}",
-        f"XP vout g vin {array.name}",
-        ".control", "set num_threads=1", "op", "print i(vout)", ".endc", ".end", ""])
-    measured = sizing.simulate(deck, tmp_path, "extracted")
-    hand = figures.chosen.strapped
-    # the hand budget of the straps is a few mOhm, so both must agree far inside a factor of 2
-    assert measured == pytest.approx(hand, rel=0.05)
-    assert measured >= sizing.LIMIT
+@pytest.fixture(scope="module")
+def measured(extracted, tmp_path_factory):
+    return sizing.extracted_straps(extracted, tmp_path_factory.mktemp("straps"))
+
+
+def test_extracted_pass_current_matches_hand_sizing(measured):
+    current, _, _ = measured
+    _, figures = sizing.pass_device()
+    # the straps cost about 1% of the current, so both must agree far inside a factor of 2
+    assert current == pytest.approx(figures.chosen.strapped, rel=0.05)
+    assert current >= sizing.LIMIT
+
+
+def test_extracted_straps_match_the_hand_budget(measured):
+    # mean drop from port to device terminals over the current, each side, against strap_totals;
+    # 30% catches a budget off by a factor of 2 or a side counted twice
+    _, source, drain = measured
+    _, figures = sizing.pass_device()
+    hand_source, hand_drain = sizing.strap_totals(figures.budget)
+    assert source == pytest.approx(hand_source, rel=0.3)
+    assert drain == pytest.approx(hand_drain, rel=0.3)

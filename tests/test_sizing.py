@@ -227,3 +227,32 @@ def test_timeout_raises(tmp_path, monkeypatch):
 def test_rows_must_be_positive(tmp_path):
     with pytest.raises(sizing.SizingError):
         sizing.evaluate(0, {}, tmp_path, straps=(0, 0))
+
+
+# extracted array: nodes and printed values
+
+def test_device_nodes_sorted_by_port_in_either_order():
+    source, drain = sizing.device_nodes(CASES / "extracted_array.spice")
+    assert source == ["S__label0xt2", "S__label0xt3"]
+    assert drain == ["D__label1xt1", "D__label1xt4"]
+
+
+@pytest.mark.parametrize("case", ["extracted_no_device.spice", "extracted_foreign_node.spice", "missing.spice"])
+def test_device_nodes_bad_netlist_raises(case):
+    with pytest.raises((sizing.SizingError, FileNotFoundError)):
+        sizing.device_nodes(CASES / case)
+
+
+def test_parse_values_reads_each_name():
+    text = "i(vout) = 1.2e-01\nv(xp.s__a) = 2.99\nv(xp.d__b) = 2.56\n"
+    assert sizing.parse_values(text, ["i(vout)", "v(xp.d__b)"]) == {"i(vout)": 0.12, "v(xp.d__b)": 2.56}
+
+
+@pytest.mark.parametrize("text", [
+    "i(vout) = 1.2e-01\n",                      # v(xp.s__a) missing
+    "i(vout) = 1.2e-01\nv(xp.s__a) = nan\n",    # not a number
+    "i(vout) = 1.2e-01\nv(xp.s__a) = 2.9\nv(xp.s__a) = 2.8\n",  # printed twice
+])
+def test_parse_values_bad_output_raises(text):
+    with pytest.raises(sizing.SizingError):
+        sizing.parse_values(text, ["i(vout)", "v(xp.s__a)"])

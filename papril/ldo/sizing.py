@@ -197,6 +197,7 @@ def deck(array, corner, source_ohms, drain_ohms, split=False):
 
 
 VALUE = re.compile(r"^\s*i\(vout\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+PRINTED = re.compile(r"^\s*([iv]\([^()\s]+\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 def parse_current(text):
@@ -209,7 +210,8 @@ def parse_current(text):
     return float(found[0])
 
 
-def simulate(text, rundir, tag, kit=KIT):
+def run_ngspice(text, rundir, tag, kit=KIT):
+    """Runs one deck in its own folder with the kit's .spiceinit; returns ngspice's printed output."""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     spiceinit = kit_root(kit) / SPICEINIT
@@ -234,7 +236,88 @@ def simulate(text, rundir, tag, kit=KIT):
     if result.returncode != 0 or errors:
         detail = "; ".join(errors[:3] or output.strip().splitlines()[-1:])
         raise SizingError(f"{path}: ngspice failed (exit {result.returncode}): {detail}")
-    return parse_current(result.stdout)
+    return result.stdout
+
+
+def simulate(text, rundir, tag, kit=KIT):
+    return parse_current(run_ngspice(text, rundir, tag, kit))
+
+
+# extracted array: mean strap drop per side
+
+def device_nodes(netlist, model=MODEL):
+    """Source-side and drain-side terminal nodes of the gated devices of an extracted array.
+
+    Magic orders the two diffusion terminals of a device freely, so a node is sorted by the port
+    that its name comes from (S__... or D__...). Dummies, whose gate is on S, are left out.
+    """
+    source, drain = set(), set()
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5] != model:
+            continue
+        if not fields[2].startswith("G"):
+            continue
+        for node in (fields[1], fields[3]):
+            if node.startswith("S__"):
+                source.add(node)
+            elif node.startswith("D__"):
+                drain.add(node)
+            else:
+                raise SizingError(f"{netlist}: node {node} belongs to neither S nor D")
+    if not source or not drain:
+        raise SizingError(f"{netlist}: no gated {model} device with S and D nodes")
+    return sorted(source), sorted(drain)
+
+
+def parse_values(text, names):
+    """Printed ngspice values by lower-case name; every name must be printed once as a number."""
+    printed = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            name, value = match.group(1).lower(), match.group(2)
+            if name in printed:
+                raise SizingError(f"{name} printed twice")
+            if not NUMBER.match(value):
+                raise SizingError(f"printed {name} {value!r} is not a number")
+            printed[name] = float(value)
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise SizingError(f"not printed: {', '.join(missing[:3])}")
+    return {name: printed[name] for name in names}
+
+
+def extracted_straps(netlist, rundir, name=NAME, corner=SIZING_CORNER, kit=KIT):
+    """Current and mean strap resistance of each side, in A and ohms, of an extracted array.
+
+    A side's resistance is the mean drop from its port to the device terminals over the current,
+    the quantity that strap_totals budgets by hand.
+    """
+    c = CORNERS[corner]
+    source, drain = device_nodes(netlist)
+    names = ["i(vout)"] + [f"v(xp.{node})".lower() for node in source + drain]
+    text = "\n".join([
+        f"* extracted {name} at {c.name}",
+        f".lib cornerMOShv.lib {c.lib}",
+        f".temp {c.temp}",
+        f".include {Path(netlist).resolve()}",
+        f"VIN vin 0 {c.vin:.4f}",
+        f"VG g 0 {c.vin - VSG:.4f}",
+        f"VOUT vout 0 {c.vin - VSD:.4f}",
+        f"XP vout g vin {name}",
+        ".control", "set num_threads=1", "op",
+        *(f"print {n}" for n in names),
+        ".endc", ".end", ""])
+    values = parse_values(run_ngspice(text, rundir, f"extracted_{name}", kit), names)
+    current = values["i(vout)"]
+    if current <= 0:
+        raise SizingError(f"extracted {name} carries {current} A, no current to measure straps by")
+    vs = [values[f"v(xp.{node})".lower()] for node in source]
+    vd = [values[f"v(xp.{node})".lower()] for node in drain]
+    source_drop = c.vin - sum(vs) / len(vs)
+    drain_drop = sum(vd) / len(vd) - (c.vin - VSD)
+    return current, source_drop / current, drain_drop / current
 
 
 def pass_current(array, corner, source_ohms, drain_ohms, rundir, split=False, kit=KIT):

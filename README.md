@@ -65,14 +65,16 @@ combs: source to a bus above the array, drain to a bus below it.
 
 ## Results
 
-From `signoff run signoff/primitives.toml` (SIGNOFF PASS) and `python -m papril.ldo.sizing`,
-both run on 2026-12-23.
+From `signoff run signoff/primitives.toml` (SIGNOFF PASS), `python -m papril.ldo.sizing` and
+tests/test_pass_extracted.py (`signoff extract`, then ngspice at ss_hot), all run on 2026-12-23.
+The hand budget of the straps is 16% under the extracted figure; the pass current differs by 0.1%.
 
 | figure | value |
 |---|---|
 | pass device, hand sizing at ss, 125 C, VIN 3.0 V, VSG 1.8 V, VSD 0.45 V | 6 rows, 4,800 um, 121.6 mA with straps |
 | the same, extracted with R and C (row pass_current, at least 110 mA) | 121.4 mA at ss_hot |
 | strap and via budget of the pass device, source and drain side | 47.0 and 48.0 mOhm |
+| the same, extracted: mean drop from port to device terminals over the current | 55.6 and 57.2 mOhm |
 | areas: mos_nf4, mos_pf16, parray_u8, parray_pass | 22.6, 59.5, 1,671, 6,161 um2 |
 
 ## Folders
