@@ -22,7 +22,8 @@ export needs gdspy and drops instance transforms, so it is not used.
 
 CI runs `bash .ci/run` on a fresh clone: it installs what it uses (Debian packages where missing,
 then a venv under build/ from requirements.txt), runs `make test`, prints signoff/pending and runs
-`signoff run` on signoff/primitives.toml and signoff/ldo.toml. It prints the time of each step.
+`signoff run` on signoff/primitives.toml and signoff/ldo.toml. It prints the time of each step;
+doc/ci_times.rst keeps the times of a run pinned to two cores.
 
 ## Tools
 
@@ -86,5 +87,5 @@ The hand budget of the straps is 16% under the extracted figure; the pass curren
 | papril/ldo | hand sizing |
 | benches | ngspice decks run by signoff |
 | signoff | configurations, the copied specification, pending |
-| doc | design notes and the design review table |
+| doc | design notes, the design review table, CI times |
 | tests | pytest, with cases/ written here and fixtures/ taken from elsewhere |
