@@ -28,19 +28,22 @@ def measured(extracted, tmp_path_factory):
     return sizing.extracted_straps(extracted, tmp_path_factory.mktemp("straps"))
 
 
-def test_extracted_pass_current_matches_hand_sizing(measured):
+@pytest.fixture(scope="module")
+def figures():
+    return sizing.pass_device()[1]
+
+
+def test_extracted_pass_current_matches_hand_sizing(measured, figures):
     current, _, _ = measured
-    _, figures = sizing.pass_device()
     # the straps cost about 1% of the current, so both must agree far inside a factor of 2
     assert current == pytest.approx(figures.chosen.strapped, rel=0.05)
     assert current >= sizing.LIMIT
 
 
-def test_extracted_straps_match_the_hand_budget(measured):
+def test_extracted_straps_match_the_hand_budget(measured, figures):
     # mean drop from port to device terminals over the current, each side, against strap_totals;
     # 30% catches a budget off by a factor of 2 or a side counted twice
     _, source, drain = measured
-    _, figures = sizing.pass_device()
     hand_source, hand_drain = sizing.strap_totals(figures.budget)
     assert source == pytest.approx(hand_source, rel=0.3)
     assert drain == pytest.approx(hand_drain, rel=0.3)

@@ -199,7 +199,7 @@ def test_unparsable_output_raises(case):
 def test_run_without_value_raises(tmp_path):
     array = power_array.PowerArray("parray_pass", 1)
     text = sizing.deck(array, sizing.CORNERS["ss_hot"], 0, 0).replace("print i(vout)\n", "")
-    with pytest.raises(sizing.SizingError, match="found 0"):
+    with pytest.raises(sizing.SizingError, match="not printed: i\\(vout\\)"):
         sizing.simulate(text, tmp_path, "no_print")
 
 

@@ -176,38 +176,55 @@ def deck(array, corner, source_ohms, drain_ohms, split=False):
     def strap(name, plus, minus, ohms):
         return f"V{name} {plus} {minus} 0" if ohms == 0 else f"R{name} {plus} {minus} {ohms:.9g}"
 
+    return operating_point(f"{array.name}, {array.rows} rows, {corner.name}", corner,
+                           [strap("S", "vin", "s", source_ohms), strap("D", "d", "vout", drain_ohms), *device],
+                           ["i(vout)"])
+
+
+def operating_point(title, corner, circuit, prints):
+    """Deck with the sizing point's sources (VIN, gate at VIN - VSG, VOUT at VIN - VSD) and one op."""
     lines = [
-        f"* {array.name}, {array.rows} rows, {corner.name}",
+        f"* {title}",
         f".lib cornerMOShv.lib {corner.lib}",
         f".temp {corner.temp}",
         f"VIN vin 0 {corner.vin:.4f}",
         f"VG g 0 {corner.vin - VSG:.4f}",
         f"VOUT vout 0 {corner.vin - VSD:.4f}",
-        strap("S", "vin", "s", source_ohms),
-        strap("D", "d", "vout", drain_ohms),
-        *device,
+        *circuit,
         ".control",
         "set num_threads=1",
         "op",
-        "print i(vout)",
+        *(f"print {name}" for name in prints),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-VALUE = re.compile(r"^\s*i\(vout\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 PRINTED = re.compile(r"^\s*([iv]\([^()\s]+\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 def parse_current(text):
     """Current into the VOUT port, in amperes, from ngspice's printed output."""
-    found = [match.group(1) for match in map(VALUE.match, text.splitlines()) if match]
-    if len(found) != 1:
-        raise SizingError(f"expected one printed i(vout), found {len(found)}")
-    if not NUMBER.match(found[0]):
-        raise SizingError(f"printed i(vout) {found[0]!r} is not a number")
-    return float(found[0])
+    return parse_values(text, ["i(vout)"])["i(vout)"]
+
+
+def parse_values(text, names):
+    """Printed ngspice values by lower-case name; every name must be printed once as a number."""
+    printed = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            name, value = match.group(1).lower(), match.group(2)
+            if name in printed:
+                raise SizingError(f"{name} printed twice")
+            if not NUMBER.match(value):
+                raise SizingError(f"printed {name} {value!r} is not a number")
+            printed[name] = float(value)
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise SizingError(f"not printed: {', '.join(missing[:3])}")
+    return {name: printed[name] for name in names}
 
 
 def run_ngspice(text, rundir, tag, kit=KIT):
@@ -270,24 +287,6 @@ def device_nodes(netlist, model=MODEL):
     return sorted(source), sorted(drain)
 
 
-def parse_values(text, names):
-    """Printed ngspice values by lower-case name; every name must be printed once as a number."""
-    printed = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line)
-        if match:
-            name, value = match.group(1).lower(), match.group(2)
-            if name in printed:
-                raise SizingError(f"{name} printed twice")
-            if not NUMBER.match(value):
-                raise SizingError(f"printed {name} {value!r} is not a number")
-            printed[name] = float(value)
-    missing = [name for name in names if name not in printed]
-    if missing:
-        raise SizingError(f"not printed: {', '.join(missing[:3])}")
-    return {name: printed[name] for name in names}
-
-
 def extracted_straps(netlist, rundir, name=NAME, corner=SIZING_CORNER, kit=KIT):
     """Current and mean strap resistance of each side, in A and ohms, of an extracted array.
 
@@ -297,18 +296,8 @@ def extracted_straps(netlist, rundir, name=NAME, corner=SIZING_CORNER, kit=KIT):
     c = CORNERS[corner]
     source, drain = device_nodes(netlist)
     names = ["i(vout)"] + [f"v(xp.{node})".lower() for node in source + drain]
-    text = "\n".join([
-        f"* extracted {name} at {c.name}",
-        f".lib cornerMOShv.lib {c.lib}",
-        f".temp {c.temp}",
-        f".include {Path(netlist).resolve()}",
-        f"VIN vin 0 {c.vin:.4f}",
-        f"VG g 0 {c.vin - VSG:.4f}",
-        f"VOUT vout 0 {c.vin - VSD:.4f}",
-        f"XP vout g vin {name}",
-        ".control", "set num_threads=1", "op",
-        *(f"print {n}" for n in names),
-        ".endc", ".end", ""])
+    text = operating_point(f"extracted {name} at {c.name}", c,
+                           [f".include {Path(netlist).resolve()}", f"XP vout g vin {name}"], names)
     values = parse_values(run_ngspice(text, rundir, f"extracted_{name}", kit), names)
     current = values["i(vout)"]
     if current <= 0:

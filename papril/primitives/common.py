@@ -4,6 +4,8 @@ import laygo2
 
 MODELS = {"nmosHV": "sg13_hv_nmos", "pmosHV": "sg13_hv_pmos"}
 TAPS = {"nmosHV": "ptap1", "pmosHV": "ntap1"}
+# NWell and ThickGateOx beyond pmosHV diffusion, as the kit's PCell draws them
+WELL_MARGIN = 620
 
 
 def um(value_nm):

@@ -4,14 +4,13 @@ from dataclasses import dataclass
 import numpy as np
 import laygo2
 
-from papril.primitives.common import MODELS, TAPS, port, rect, subckt, um
+from papril.primitives.common import MODELS, TAPS, WELL_MARGIN, port, rect, subckt, um
 from papril.tech import grids, templates
 from papril.tech.layers import RULES
 
 PORTS = ["D", "G", "S", "B"]
 STRAP = 400
 TAP_GAP = 600
-WELL_MARGIN = 620
 
 
 @dataclass(frozen=True)

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 import laygo2
 
-from papril.primitives.common import port, rect, subckt, um
+from papril.primitives.common import WELL_MARGIN, port, rect, subckt, um
 from papril.tech import grids, templates, vias
 
 W_FINGER = 10_000
@@ -23,7 +23,6 @@ ROW_PITCH = 12_600
 NTAP_GAP = 790
 NTAP_HEIGHT = 1000
 TIE_OVERLAP = 1000
-WELL_MARGIN = 620
 
 M2_WIDTH, M2_PITCH, M2_STRAPS = 800, 1250, 8
 M3_WIDTH = 1260
