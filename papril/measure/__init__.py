@@ -1,0 +1,1 @@
+"""Figures from the data files that the benches write with wrdata."""
