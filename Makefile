@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build test signoff lock clean
+.PHONY: all build test signoff views lock clean
 
 all: build signoff
 
@@ -21,6 +21,10 @@ test: build
 signoff: build
 	signoff run signoff/primitives.toml
 	signoff run signoff/ldo.toml
+
+# refresh the committed netlist after a change of the sizing
+views: build
+	cp build/ldo/ldo.spice views/ldo.spice
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,4 +1,4 @@
-"""Hand sizing of the LDO pass device from the kit's HV PMOS models."""
+"""Hand sizing of the LDO: the pass device from the kit's HV PMOS models, then every other part."""
 import argparse
 import math
 import os
@@ -43,14 +43,23 @@ class Corner:
     lib: str
     temp: float
     vin: float
+    res: str = "typ"
 
 
 CORNERS = {c.name: c for c in (
-    Corner("ss_hot", "mos_ss", 125, 3.0),
-    Corner("tt", "mos_tt", 27, 3.3),
-    Corner("ff_cold", "mos_ff", -40, 3.6),
+    Corner("ss_hot", "mos_ss", 125, 3.0, "wcs"),
+    Corner("tt", "mos_tt", 27, 3.3, "typ"),
+    Corner("ff_cold", "mos_ff", -40, 3.6, "bcs"),
 )}
 SIZING_CORNER = "ss_hot"
+
+# the level shifter's binding conditions: light load at fast and 3.6 V, full load at slow and 3.0 V
+EXTREMES = (
+    (Corner("ff_hot", "mos_ff", 125, 3.6, "bcs"), 0.0),
+    (Corner("ff_cold", "mos_ff", -40, 3.6, "bcs"), 0.0),
+    (Corner("ss_hot", "mos_ss", 125, 3.0, "wcs"), LOAD),
+    (Corner("ss_cold", "mos_ss", -40, 3.0, "wcs"), LOAD),
+)
 
 
 @dataclass(frozen=True)
@@ -390,6 +399,242 @@ def pass_device(rows=None, kit=KIT, itf=None, rundir=None):
         raise SizingError(f"{sizing.array.name}: {sizing.chosen.rows} rows give "
                           f"{sizing.chosen.strapped * 1e3:.2f} mA, under {LIMIT * 1e3:.0f} mA")
     return sizing.array, sizing
+
+
+# parts
+
+VREF = 1.25
+VOUT = 2.5
+I_REF = 10e-6
+
+# current-source units, 10 uA each; the NMOS unit sits in weak inversion for a low VDS,sat
+N_UNIT = (8000, 2000, 8)
+P_UNIT = (8000, 2000, 1)
+
+SEGMENT = (1000, 40000)
+RD_SEGMENT = (500, 40000)
+RC_SEGMENT = (2000, 1000)
+CAP_SIDE = 25000
+
+# currents, counts and replica ratios
+RB_SEGMENTS = 12
+DIVIDER_SEGMENTS = 12
+TAIL = 30e-6
+CCDB_REST = 2.5e-6
+MLSP_REF = 15e-6
+RD_SEGMENTS = 24
+CD_UNITS = 2
+
+# A minimum pass current lowers VPG at zero load, which M1's headroom at ff, 3.6 V needs,
+# and raises the pass device's gm where the output pole is lowest.
+BLEED = 80e-6
+
+# MRD, a 1/200 diode replica of the pass device on VPG, makes MLS sink a share of the load
+# current, so the VPG pole rises with load as the loop's crossover does.
+REPLICA_DIODE = 24000
+REPLICA = 500
+
+# Cc and Cp are the smallest arrays that kept 45 degrees at every load and corner on the loop
+# bench; every unit of Cc is charge that VA must move in a load step.
+CC_UNITS = 55
+CP_UNITS = 50
+
+
+@dataclass(frozen=True)
+class Mos:
+    name: str
+    kind: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: int
+    l: int
+    fingers: int = 1
+    current: float = None
+
+    @property
+    def model(self):
+        return {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}[self.kind]
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """rppd segments in series from a to b."""
+    name: str
+    a: str
+    b: str
+    segments: int
+    w: int
+    l: int
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """Square cap_cmim units in parallel, top plate on a."""
+    name: str
+    a: str
+    b: str
+    units: int
+    side: int = CAP_SIDE
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    nodes: tuple
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    parts: tuple
+
+    def part(self, name):
+        found = [part for part in self.parts if part.name == name]
+        if len(found) != 1:
+            raise SizingError(f"{self.name} has {len(found)} parts named {name}")
+        return found[0]
+
+
+@dataclass(frozen=True)
+class Design:
+    pass_array: power_array.PowerArray
+    ea: Cell
+    ldo: Cell
+
+    def part(self, name):
+        return self.ldo.part(name)
+
+
+def source(name, kind, drain, current, gate=None):
+    """A current source of the bias mirrors, in whole fingers of the kit unit."""
+    w_finger, l, per_unit = N_UNIT if kind == "n" else P_UNIT
+    fingers = current / I_REF * per_unit
+    if fingers < 1 or abs(fingers - round(fingers)) > 1e-6:
+        raise SizingError(f"{name}: {current * 1e6:g} uA is no whole number of {w_finger / 1000:g} um fingers")
+    fingers = round(fingers)
+    if kind == "n":
+        return Mos(name, "n", drain, gate or "vbn", "VSS", "VSS", w_finger * fingers, l, fingers, current)
+    return Mos(name, "p", drain, gate or "vbp", "VIN", "VIN", w_finger * fingers, l, fingers, current)
+
+
+def error_amplifier():
+    """Recycling folded cascode: PMOS input pair split in halves, cross-coupled mirrors of K = 3."""
+    tail = 20e-6
+    half = tail / 4
+    k = 3
+    parts = [
+        # bias from the input current IB
+        Mos("MB1", "n", "IB", "IB", "VSS", "VSS", 4000, 2000, 1, I_REF),
+        Mos("MB2", "n", "bp", "IB", "VSS", "VSS", 4000, 2000, 1, I_REF),
+        Mos("MB3", "p", "bp", "bp", "VIN", "VIN", 8000, 2000, 1, I_REF),
+        Mos("MT", "p", "tail", "bp", "VIN", "VIN", 16000, 2000, 2, tail),
+
+        # input pair, split
+        Mos("M1A", "p", "x1", "INP", "tail", "VIN", 8000, 4000, 1, half),
+        Mos("M1B", "p", "d1", "INP", "tail", "VIN", 8000, 4000, 1, half),
+        Mos("M2A", "p", "x2", "INM", "tail", "VIN", 8000, 4000, 1, half),
+        Mos("M2B", "p", "d2", "INM", "tail", "VIN", 8000, 4000, 1, half),
+
+        # cross-coupled mirrors
+        Mos("M3B", "n", "d1", "d1", "VSS", "VSS", 4000, 4000, 1, half),
+        Mos("M3A", "n", "x2", "d1", "VSS", "VSS", 4000 * k, 4000, k, k * half),
+        Mos("M4B", "n", "d2", "d2", "VSS", "VSS", 4000, 4000, 1, half),
+        Mos("M4A", "n", "x1", "d2", "VSS", "VSS", 4000 * k, 4000, k, k * half),
+
+        # cascodes and the low-voltage cascode load
+        Mos("M5", "n", "y1", "vcn", "x1", "VSS", 10000, 1000, 1, (k - 1) * half),
+        Mos("M6", "n", "OUT", "vcn", "x2", "VSS", 10000, 1000, 1, (k - 1) * half),
+        Mos("M9", "p", "y1", "vcp", "z1", "VIN", 10000, 1000, 1, (k - 1) * half),
+        Mos("M10", "p", "OUT", "vcp", "z2", "VIN", 10000, 1000, 1, (k - 1) * half),
+        Mos("M7", "p", "z1", "y1", "VIN", "VIN", 16000, 4000, 2, (k - 1) * half),
+        Mos("M8", "p", "z2", "y1", "VIN", "VIN", 16000, 4000, 2, (k - 1) * half),
+
+        # cascode gate bias
+        Mos("MB4", "p", "vcn", "bp", "VIN", "VIN", 4000, 2000, 1, I_REF / 2),
+        Mos("MB5", "n", "vcn", "vcn", "VSS", "VSS", 1000, 4000, 1, I_REF / 2),
+        Mos("MB6", "n", "vcp", "IB", "VSS", "VSS", 2000, 2000, 1, I_REF / 2),
+        Mos("MB7", "p", "vcp", "vcp", "VIN", "VIN", 1000, 4000, 1, I_REF / 2),
+    ]
+    return Cell("ldo_ea", ("VIN", "VSS", "INP", "INM", "OUT", "IB"), tuple(parts))
+
+
+def ldo_cell(pass_array):
+    parts = [
+        Instance("XPASS", pass_array.name, ("VOUT", "vpg", "VIN")),
+        Instance("XEA", "ldo_ea", ("VIN", "VSS", "VREF", "vfb", "vea", "ibea")),
+
+        # bias: the OTA holds VREF on vr, Rb sets I_REF
+        Mos("MOA1", "n", "oam", "VREF", "oat", "VSS", 4000, 2000),
+        Mos("MOA2", "n", "oa", "vr", "oat", "VSS", 4000, 2000),
+        Mos("MOA3", "p", "oam", "oam", "VIN", "VIN", 4000, 2000),
+        Mos("MOA4", "p", "oa", "oam", "VIN", "VIN", 4000, 2000),
+        source("MOAT", "n", "oat", I_REF / 2),
+        Mos("MB0", "n", "vbp", "oa", "vr", "VSS", 8000, 1000, 1, I_REF),
+        Mos("MB1", "p", "vbp", "vbp", "VIN", "VIN", P_UNIT[0] * P_UNIT[2], P_UNIT[1], P_UNIT[2], I_REF),
+        source("MB2", "p", "vbn", I_REF),
+        Mos("MB3", "n", "vbn", "vbn", "VSS", "VSS", N_UNIT[0] * N_UNIT[2], N_UNIT[1], N_UNIT[2], I_REF),
+        source("MB4", "p", "ibea", I_REF),
+        Resistor("RB", "vr", "VSS", RB_SEGMENTS, *SEGMENT),
+
+        # start-up: su pulls vbp down until the bias runs
+        Mos("MSU1", "p", "su", "VSS", "VIN", "VIN", 500, 40000),
+        source("MSU2", "n", "su", I_REF),
+        Mos("MSU3", "n", "vbp", "su", "VSS", "VSS", 1000, 1000),
+
+        # divider
+        Resistor("RT", "VSENSE", "vfb", DIVIDER_SEGMENTS, *SEGMENT),
+        Resistor("RL", "vfb", "VSS", DIVIDER_SEGMENTS, *SEGMENT),
+
+        # LS FVF
+        Mos("M1", "p", "va", "vea", "VSENSE", "VSENSE", 80000, 500, 8, TAIL),
+        source("MT", "n", "va", TAIL),
+        Mos("MTB", "n", "va", "vb", "VSS", "VSS", 20000, 2000, 5, 5 * CCDB_REST),
+        Mos("MLS", "p", "VSS", "va", "vpg", "vpg", 72000, 450, 8),
+        Mos("MLSP", "p", "vpg", "vbls", "VIN", "VIN", 64000, 2000, 8, 8 * MLSP_REF),
+        Mos("MLSB", "p", "vbls", "vbls", "VIN", "VIN", 8000, 2000, 1, MLSP_REF),
+        source("MLSK", "n", "st", MLSP_REF),
+        Mos("MSA", "n", "vbls", "vcs", "st", "VSS", 8000, 1000),
+        Mos("MCS", "n", "vcs", "vcs", "VSS", "VSS", 1000, 4000, 1, I_REF / 4),
+        Mos("MCSP", "p", "vcs", "vbp", "VIN", "VIN", 2000, 2000, 1, I_REF / 4),
+        Mos("MRD", "p", "vpg", "vpg", "VIN", "VIN", REPLICA_DIODE, power_array.L, 2),
+
+        # PFA
+        Mos("MF1", "p", "nf", "va", "vpg", "vpg", 2000, 1000),
+        Mos("MF2", "n", "nf", "nf", "VSS", "VSS", 4000, 1000),
+        Mos("MF3", "n", "vpg", "nf", "VSS", "VSS", 8000, 1000, 2),
+        Mos("MF4", "n", "vpg", "nf", "st", "VSS", 4000, 1000),
+
+        # CCDB
+        Mos("MD1", "p", "vcb", "vcb", "VIN", "VIN", 4000, 2000, 1, CCDB_REST),
+        source("MD2", "n", "vcb", CCDB_REST),
+        Mos("MD3", "p", "vb", "vc", "VIN", "VIN", 4000, 2000, 1, CCDB_REST),
+        Mos("MD4", "n", "vb", "vb", "VSS", "VSS", 4000, 2000, 1, CCDB_REST),
+        Resistor("RD", "vcb", "vc", RD_SEGMENTS, *RD_SEGMENT),
+        Capacitor("CD", "VSENSE", "vc", CD_UNITS),
+
+        # Miller branch
+        Resistor("RC", "va", "cx", 1, *RC_SEGMENT),
+        Capacitor("CC", "cx", "VSENSE", CC_UNITS),
+
+        # dynamic pole-zero: Mz gated from a replica of the pass device
+        Mos("MR", "p", "vzg", "vpg", "VIN", "VIN", REPLICA, power_array.L),
+        Mos("MZD", "n", "vzg", "vzg", "VSS", "VSS", 4000, 1000),
+        Mos("MZB", "p", "vzg", "vbp", "VIN", "VIN", 2000, 2000, 1, I_REF / 4),
+        Mos("MZ", "n", "zx", "vzg", "VSS", "VSS", 10000, 500),
+        Capacitor("CP", "vea", "zx", CP_UNITS),
+
+        # minimum pass current
+        source("MBL", "n", "VOUT", BLEED),
+    ]
+    return Cell("ldo", ("VIN", "VOUT", "VSENSE", "VREF", "VSS"), tuple(parts))
+
+
+def design(pass_array):
+    return Design(pass_array, error_amplifier(), ldo_cell(pass_array))
 
 
 # report
