@@ -1,0 +1,53 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from papril.ldo import netlist, sizing
+from papril.measure import dc
+from papril.primitives import power_array
+
+ROOT = Path(__file__).resolve().parents[1]
+MODELS = [".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
+          ".temp 27", ".param vdd=3.3"]
+
+
+def deck(bench, cells):
+    """The bench at tt with its cells included, as signoff would assemble it."""
+    title, *body = (ROOT / "benches" / bench).read_text().splitlines()
+    return "\n".join([f"* {title}", *MODELS, ".include cells.spice", *body]) + "\n"
+
+
+def run_dc(folder, pass_array, capsys):
+    folder.mkdir()
+    design = sizing.design(power_array.PowerArray("parray_pass", 6))
+    text = netlist.text(design)
+    if pass_array is not None:
+        text = re.sub(r"(?ms)^\.subckt parray_pass.*?^\.ends parray_pass\n", power_array.spice(pass_array), text)
+    (folder / "cells.spice").write_text(text)
+    sizing.run_ngspice(deck("dc.sp", text), folder, "dc")
+    code = dc.main(["--dir", str(folder)])
+    out, err = capsys.readouterr()
+    assert code == 0, err
+    return {name: float(value) for name, sign, value in (line.partition(" = ") for line in out.splitlines()) if sign}
+
+
+@pytest.fixture(scope="module")
+def quarter():
+    # the pass_quarter fault's size: a quarter of the 480 fingers
+    full = power_array.PowerArray("parray_pass", 6)
+    return power_array.PowerArray("parray_pass", 6, units_per_row=full.units_per_row // 4)
+
+
+def test_dc_bench_meets_load_regulation_with_the_sized_pass_device(tmp_path, capsys):
+    figures = run_dc(tmp_path / "full", None, capsys)
+    assert figures["load_reg_uv_per_ma"] < 50
+    assert 200 < figures["iq_noload_ua"] < 500
+
+
+def test_dc_bench_prints_failing_figure_for_too_small_pass_device(tmp_path, capsys, quarter):
+    # the compliant load lets the run converge where the device cannot deliver 100 mA
+    assert quarter.fingers == 120
+    figures = run_dc(tmp_path / "quarter", quarter, capsys)
+    assert figures["load_reg_uv_per_ma"] > 50
+    assert abs(figures["vout_error_pct"]) > 1
