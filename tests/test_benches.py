@@ -1,31 +1,19 @@
 import re
-from pathlib import Path
 
 import pytest
 
 from papril.ldo import netlist, sizing
 from papril.measure import dc
 from papril.primitives import power_array
-
-ROOT = Path(__file__).resolve().parents[1]
-MODELS = [".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
-          ".temp 27", ".param vdd=3.3"]
-
-
-def deck(bench, cells):
-    """The bench at tt with its cells included, as signoff would assemble it."""
-    title, *body = (ROOT / "benches" / bench).read_text().splitlines()
-    return "\n".join([f"* {title}", *MODELS, ".include cells.spice", *body]) + "\n"
+from tests import benchrun
 
 
 def run_dc(folder, pass_array, capsys):
-    folder.mkdir()
     design = sizing.design(power_array.PowerArray("parray_pass", 6))
     text = netlist.text(design)
     if pass_array is not None:
         text = re.sub(r"(?ms)^\.subckt parray_pass.*?^\.ends parray_pass\n", power_array.spice(pass_array), text)
-    (folder / "cells.spice").write_text(text)
-    sizing.run_ngspice(deck("dc.sp", text), folder, "dc")
+    benchrun.run("dc.sp", text, folder, sizing.CORNERS["tt"])
     code = dc.main(["--dir", str(folder)])
     out, err = capsys.readouterr()
     assert code == 0, err

@@ -71,7 +71,7 @@ def test_forced_size_under_limit_is_miss(tmp_path, capsys):
     assert not figures.meets
     with pytest.raises(sizing.SizingError, match="under 110 mA"):
         sizing.pass_device(rows=5, rundir=tmp_path)
-    assert sizing.main(["--rows", "5", "--rundir", str(tmp_path)]) == 1
+    assert sizing.main(["--rows", "5", "--rundir", str(tmp_path), "--pass-only"]) == 1
     assert "MISS" in capsys.readouterr().out
 
 

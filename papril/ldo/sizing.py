@@ -429,9 +429,9 @@ CD_UNITS = 2
 # and raises the pass device's gm where the output pole is lowest.
 BLEED = 80e-6
 
-# MRD, a 1/200 diode replica of the pass device on VPG, makes MLS sink a share of the load
+# MRD, a 1/240 diode replica of the pass device on VPG, makes MLS sink a share of the load
 # current, so the VPG pole rises with load as the loop's crossover does.
-REPLICA_DIODE = 24000
+REPLICA_DIODE = 20000
 REPLICA = 500
 
 # Cc and Cp are the smallest arrays that kept 45 degrees at every load and corner on the loop
@@ -679,15 +679,27 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rows", type=int, help="check this number of rows instead of searching")
     parser.add_argument("--rundir", help="keep decks and logs here instead of a temporary folder")
+    parser.add_argument("--pass-only", action="store_true", help="size the pass device and skip the budgets")
     args = parser.parse_args(argv)
+    # budgets reads the parts from this module
+    from papril.ldo import budgets
     try:
         sizing = size(args.rows, rundir=args.rundir)
+        print(report(sizing))
+        if not args.pass_only:
+            RUNS.mkdir(parents=True, exist_ok=True)
+            with tempfile.TemporaryDirectory(prefix="budgets_", dir=RUNS) as scratch:
+                rows = budgets.budgets(design(sizing.array), args.rundir or scratch, straps=(
+                    sizing.chosen.source_ohms, sizing.chosen.drain_ohms))
+            print()
+            print(budgets.report(rows))
     except SizingError as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 2
-    print(report(sizing))
     return 0 if sizing.meets else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run from the imported module, so that budgets and netlist see the same classes
+    from papril.ldo import sizing as imported
+    sys.exit(imported.main())
