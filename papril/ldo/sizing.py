@@ -413,7 +413,7 @@ P_UNIT = (8000, 2000, 1)
 
 SEGMENT = (1000, 40000)
 RD_SEGMENT = (500, 40000)
-RC_SEGMENT = (2000, 1000)
+RC_SEGMENT = (3000, 1000)
 CAP_SIDE = 25000
 
 # currents, counts and replica ratios
