@@ -24,8 +24,10 @@ not exist yet, the last column says so.
      - serious
      - Budget the step as a large-signal charge problem: integrate the kit's I-V along the ramp
        with a loop delay, against 30 pC (200 pF x 150 mV). Drop decoupling as a lever.
-     - None yet. The ramp integration in the hand sizing, its comparison with the step bench at
-       ss_hot, and the CCDB-off and PFA-off copies are still to be written.
+     - The hand sizing integrates the kit's I-V along the ramp with a 2 ns loop delay at each
+       corner (tests/test_budgets.py). The step bench measures the edges at ss_hot: 1,088 mV,
+       against a hand budget that misses at every corner; doc/ldo_schematic.rst compares the two.
+       The CCDB-off and PFA-off copies are still to come (papril:study:ccdb_pfa_off).
    * - 2
      - ss, 125 C, 3.0 V, both edges. The pass current is exponential in VSG, so VSG must move
        0.47 V in the first 10 ns of the rising edge and the last 10 ns of the falling one; a
@@ -34,8 +36,9 @@ not exist yet, the last column says so.
      - Dynamic drives sized from the I-V: 0.5 mA of VPG pull-down within a few ns, Cc x 43 mV/ns
        at VA from the boosted tail, 0.3 mA of VPG pull-up at 12 pF. Cc as small as the phase
        margin allows.
-     - None yet. A hand-sizing case with 150 uA and 12 pF that must report a miss, and the step
-       bench printing VPG, VA, the tail and MLS currents over the first 20 ns of each edge.
+     - tests/test_budgets.py: 150 uA of pull-up at 12 pF reports 274 mV, a miss. The step bench
+       prints vpg, va, vb (the boosted tail's gate), nf (the PFA's sense) and vea at 0, 5, 10 and
+       20 ns of each edge at every corner. The tail and MLS currents are not printed yet.
    * - 3
      - ss, 125 C, 3.0 V, 100 mA DC. A 4,000 um pass device gives only 104 mA at the planned VPG
        and VSD = 0.5 V, so 45 mV of strap drop puts the LDO in dropout.
@@ -53,7 +56,10 @@ not exist yet, the last column says so.
        1.6 V and the pass device gives 57 to 82 mA.
      - moderate
      - MLS in its own n-well tied to VPG, written so by the netlist generator and kept by LVS.
-     - None yet: the netlist generator and the LDO's LVS.
+     - tests/test_netlist.py holds MLS's body on vpg in the generated netlist. The hand sizing
+       prints the lowest vpg with the body as generated (98.2 mA at ss_hot, a 2% miss) and on
+       VIN (40 mA), and tests/test_budgets.py must see the body on VIN miss. The LDO's LVS is
+       still to come.
    * - 5
      - ff, 125 C, 3.6 V, 0 mA. VPG is 3.33 V, VA rises above VSENSE, M1 loses its headroom and
        the output settles 4% high; a fixed level shift has no window once this case is included.
@@ -61,8 +67,10 @@ not exist yet, the last column says so.
      - A level shift that follows the load, or a smaller VPG span; the hand sizing prints and
        asserts the M1 and tail headroom at the four extreme conditions. The case is added to the
        crossings.
-     - None yet: the headroom table of the hand sizing and the dc bench at ff, 125 C, 3.6 V,
-       0 mA in the crossing runs.
+     - The hand sizing prints M1's and MT's margins at the four conditions and marks a miss
+       under 100 mV: ff, 125 C, 3.6 V, 0 mA misses (-0.33 V). The dc bench prints vpg, va and
+       vea at 0 and 100 mA at the three corners. The crossing run of the dc bench at ff, 125 C,
+       3.6 V is still to come (papril:crossings).
    * - 6
      - ss, 125 C, 3.0 V, 100 to 0 mA. A CCDB that steers the whole tail cuts it tenfold during
        an overshoot, leaving about 12 uA of sink and over 1.2 us of recovery.
@@ -70,16 +78,18 @@ not exist yet, the last column says so.
      - Split the tail into a fixed and a boosted part so that the CCDB only adds current; budget
        recovery with the fixed sinks at ss_hot from the start of the edge; aim for 100 mV of
        overshoot or add a transient sink.
-     - None yet: the step bench at ss_hot printing v(VB), the tail current and each edge's
-       recovery, and the CCDB-off copy.
+     - tests/test_netlist.py holds the split tail. The hand sizing prints the recovery with the
+       fixed sinks at ss_hot (0.33 us after 150 mV). The step bench at ss_hot prints v(vb) and
+       each edge's recovery. The CCDB-off copy is still to come.
    * - 7
      - Phase margin at 0 and 1 mA with Mz gated from VPG. VPG is highest at light load, so Mz
        has its lowest resistance there and the zero moves the wrong way.
      - moderate
      - Gate Mz from a node that rises with load, such as a PMOS replica of the pass device into
        a diode-connected NMOS.
-     - None yet: the hand-sizing table of Rz against load and the loop bench at 0 and 1 mA with
-       and without Cp.
+     - The hand sizing prints Rz at 0, 1, 10 and 100 mA at the three corners, falling at every
+       step, and tests/test_budgets.py must see Mz gated from vpg miss. tests/test_netlist.py
+       holds Mz on the replica. The loop bench at 0 and 1 mA without Cp is still to come.
    * - 8
      - A 2-core CI machine. An estimate of 44 minutes on 8 cores doubles past the 60-minute limit.
      - serious
@@ -92,16 +102,17 @@ not exist yet, the last column says so.
        pulled to about -9 V, and a run that does not converge catches nothing.
      - moderate
      - Every bench load is compliant: its current falls to zero as VOUT nears ground.
-     - None yet: the pass_quarter fault and a unit test of the dc bench on a too-small pass
-       device.
+     - Every bench load is I x tanh(VOUT / 0.1 V). tests/test_benches.py runs the dc bench on a
+       quarter pass device and reads a failing load regulation. The pass_quarter fault of
+       signoff/ldo.toml is caught on the schematic (24,540 uV/mA at ss_hot); its layout form
+       is still to come.
 
 Second review of the plan
 -------------------------
 
 A second reading of the plan and the specification, with no simulation, found four more cases.
-Each held for the plan as written. None of the parts they concern is built yet, so each stands
-on signoff/pending with the rule the part must keep, and the last column names the test that
-must cover it once the part exists.
+Each held for the plan as written. Where a case is not covered yet, it stands on
+signoff/pending with the rule the part must keep.
 
 .. list-table::
    :header-rows: 1
@@ -119,8 +130,9 @@ must cover it once the part exists.
        from a solved operating point.
      - serious
      - A start-up branch feeds the OTA until Rb carries current, then turns off.
-     - None yet (papril:case:bias_startup): a startup run with a 10 ms ramp and the bias nodes
-       started at zero current, at every corner and at -40 C.
+     - The bias has its start-up branch (MSU1 to MSU3), and the 10 us startup bench settles at
+       every corner. The 10 ms ramp with the bias started at zero current is still to come
+       (papril:case:bias_startup).
    * - 11
      - The step bench ends about 1.1 us after each edge. A 40 mV error that the EA removes with
        a 3 us time constant is still 30 mV low at the end, so a recovery measured against the
@@ -128,15 +140,17 @@ must cover it once the part exists.
      - serious
      - Take both steady states from DC operating points at 0 and 100 mA, let VOUT settle before
        each edge, run the trace well past 1 us, and fail a trace that ends unsettled.
-     - None yet (papril:case:step_window): the recovery measurement's tests with a synthetic
-       slow tail.
+     - The step bench runs each edge from the operating point of its starting load and 4.2 us
+       past it. tests/test_measure_step.py: a slow tail read against the DC value, an edge that
+       starts unsettled fails, and a trace that ends outside the band prints a failing lower
+       bound.
    * - 12
      - The startup figure is the time to stay within 1% of VOUT's own final value, so an output
        latched at VIN (3.6 V) or dead at 0 V passes the row.
      - serious
      - Require the settled VOUT to lie within 1% of 2 x VREF, else print a failing figure.
-     - None yet (papril:case:startup_final_value): tests of the startup measurement on
-       waveforms stuck at 0 V and at VIN.
+     - tests/test_measure_startup.py: outputs dead at 0 V, latched near VIN and settled 2% low
+       all print a failing startup time.
    * - 13
      - A 30 mV threshold and 30 mV gate offset turn a booster on at rest. In the planning probe
        a conducting booster left about 25 degrees at light load, against 55 to 75 degrees when
@@ -145,5 +159,81 @@ must cover it once the part exists.
      - Run the loop bench at 0 and 1 mA, the step bench and the no-load current on the
        fixed-seed mismatch samples at all three corners, with a short subset in CI. Size the
        booster thresholds for a 3 sigma offset.
-     - None yet (papril:case:booster_mismatch): project rows with samples on the loop and step
-       benches.
+     - None yet (papril:case:booster_mismatch): only the dc bench runs on the 30 samples.
+
+Review of the changed plan
+--------------------------
+
+The changed plan was read once more, with the requirements and the kit's mismatch library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 14
+     - A 2-core CI machine. Mismatch on loop at 0 and 1 mA, step and no-load current is 60 runs,
+       about 27 minutes, and miller_one_unit reruns all 12 loop points after extraction.
+     - serious
+     - One sampled deck per corner and sample holds all four figures; miller_one_unit fails one
+       load and corner; startup_slow and the kit's LVS get their own lines.
+     - .ci/run prints each step's time. The sampled deck is still to come
+       (papril:characterisation:mismatch30). On the schematic both faults rerun their whole row.
+   * - 15
+     - A 10 ms start-up ramp printing startup_us: VOUT cannot pass 2.475 V before VIN does, so a
+       correct design fails the 50 us row, and a dead output printing nothing goes unjudged.
+     - serious
+     - A bench of its own, startup_slow, printing VOUT's error from 2 x VREF 50 us after the
+       ramp, held to 1% by a project row.
+     - None yet (papril:case:bias_startup).
+   * - 16
+     - The falling edge 4 us after the rising one reads a 25 mV error left over from the first
+       edge as settled, and the overshoot 9 mV low.
+     - moderate
+     - Each edge is its own transient from the operating point of its starting load.
+     - The step bench (two transients from two operating points) and
+       tests/test_measure_step.py, where an edge that starts unsettled fails.
+   * - 17
+     - Booster thresholds sized for a 3 sigma offset conduct at a +3 sigma sample, which about
+       one seed set in eight holds.
+     - moderate
+     - Size for +4.5 sigma, print rest gm at 0, 3 and 4.5 sigma, and run the loop at 0 and
+       1 mA on a copy with a +4.5 sigma source in one gate of each booster pair.
+     - None yet (papril:case:booster_mismatch).
+
+Review of the load-step changes
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 18
+     - A common-gate injector biased at 30 uA has a 1.75 kOhm input, so with 40 pF it acts as a
+       booster with a 100 mV threshold, not as a dV/dt injector.
+     - serious
+     - The injector's input node at 10 to 40 mS, and the sizing computes its current from that
+       impedance.
+     - Not applicable yet: the design has no injector.
+   * - 19
+     - The injector path alone crosses at 240 to 290 MHz at 100 mA with 29 to 50 degrees.
+     - serious
+     - The injector's gain falls with load by at least 20 dB at 100 mA.
+     - Not applicable yet: the design has no injector.
+   * - 20
+     - The closed form S/K for the droop is the critically damped limit; undamped, the peak is
+       2 S/K.
+     - moderate
+     - Peak = (S/K)(1 + exp(-pi zeta / sqrt(1 - zeta^2))), checked at one damped point against
+       the ramp integration.
+     - None yet: the hand sizing integrates the ramp, but the closed form is not compared with
+       it.

@@ -1,0 +1,336 @@
+LDO on the schematic
+====================
+
+The LDO exists so far as a schematic. papril/ldo/sizing.py sizes every part and
+papril/ldo/netlist.py writes views/ldo.spice from it. This page describes the circuit, where it
+sits at its corners, and what the six benches give on it. Every figure below comes from
+``signoff run signoff/ldo.toml`` at commit 21f78c0 (2026-12-23), schematic netlist, or from
+``python -m papril.ldo.sizing`` at the same commit where a budget is quoted.
+
+Circuit
+-------
+
+The pass device MP (parray_pass, 4,800 um of pmosHV at L = 0.45 um) has its gate on vpg. M1
+senses VSENSE at its source, takes the error amplifier's output vea on its gate and carries the
+tail: a fixed 30 uA in MT and a boosted part in MTB that the CCDB drives. Its drain va drives the
+level shifter MLS, a PMOS follower in its own n-well whose source is vpg. MLSP pulls vpg up with
+120 uA, and MRD, a diode-connected copy of MP at 1/240 of its width, adds a share of the load
+current into vpg. MLS must sink that share, so its transconductance, and with it the pole at vpg,
+grows with the load. A bleed of 80 uA from VOUT keeps MP at about 150 uA at zero load, which
+lowers vpg there and raises MP's gm where the output pole is lowest.
+
+The error amplifier ldo_ea is a recycling folded cascode. Its PMOS input pair is split in halves,
+the cross-coupled NMOS mirrors have K = 3, and the load is a low-voltage cascode mirror. It
+compares VREF with VFB = VSENSE / 2 and holds the DC output at 2 x VREF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - part
+     - devices
+     - sizing
+   * - pass device
+     - XPASS (parray_pass)
+     - 6 rows of 80 fingers of 10 um, 121.6 mA at ss_hot, VSG 1.8 V, VSD 0.45 V, with straps
+   * - LS FVF
+     - M1, MT, MTB, MLS, MLSP with MLSB, MSA, MLSK, MCS
+     - M1 80 / 0.5 um; MT 30 uA; MLS 72 / 0.45 um in its own well; MLSP 120 uA
+   * - load share on vpg
+     - MRD
+     - 20 / 0.45 um diode from VIN, 1/240 of MP
+   * - CCDB
+     - CD, RD, MD1 to MD4, MTB
+     - CD 2 units (1.9 pF), RD 24 segments (491 kOhm), MTB 12.5 uA at rest
+   * - PFA
+     - MF1 to MF4
+     - MF1 a small copy of MLS sensing vpg - va; MF3 discharges vpg, MF4 steers MLSP's bias
+   * - error amplifier
+     - ldo_ea
+     - tail 20 uA, K = 3, about 60 uA in all
+   * - Miller branch
+     - RC, CC
+     - RC 110 Ohm; CC 55 units of 25 x 25 um (51.8 pF at typical, 57 pF at wcs)
+   * - dynamic pole-zero
+     - CP, MZ, MR, MZD, MZB
+     - CP 50 units (47.1 pF at typical); MZ 10 / 0.5 um gated by vzg from the replica MR
+   * - divider
+     - RT, RL
+     - 2 x 12 segments of 1 x 40 um rppd, 124 kOhm each at typical
+   * - bias
+     - MOA1 to MOAT, MB0 to MB4, RB, MSU1 to MSU3
+     - 10 uA from VREF / RB, RB 12 segments; start-up branch MSU1 to MSU3
+   * - minimum pass current
+     - MBL
+     - 80 uA from VOUT
+
+The current sources are whole fingers of two units of 10 uA: 8 fingers of 8 / 2 um for NMOS,
+in weak inversion for a low VDS,sat, and one finger of 8 / 2 um for PMOS.
+
+Operating points
+----------------
+
+VA must stay at least 100 mV inside both M1's and MT's saturation, from light load at the fast,
+cold, 3.6 V corner to full load at the slow, hot, 3.0 V corner. The dc bench prints the nodes of
+the whole LDO:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - corner
+     - vpg, 0 mA
+     - va, 0 mA
+     - vea, 0 mA
+     - vpg, 100 mA
+     - va, 100 mA
+     - vea, 100 mA
+   * - tt
+     - 2.762
+     - 1.971
+     - 1.775
+     - 1.910
+     - 0.857
+     - 1.785
+   * - ss_hot
+     - 2.554
+     - 1.799
+     - 1.834
+     - 1.427
+     - 0.308
+     - 1.848
+   * - ff_cold
+     - 3.040
+     - 2.261
+     - 1.768
+     - 2.316
+     - 1.317
+     - 1.777
+
+The hand budgets of the sizing give M1 0.119 V of margin at ff_cold, 0 mA, and MT 0.121 V at
+ss_hot, 100 mA, with the pass device's strap budget included. At ff, 125 C, 3.6 V and 0 mA, a
+crossing outside the CI corners, vpg reaches 3.27 V and va 2.62 V, above VSENSE, so the output
+rises out of regulation. The sizing prints this as a miss, and it stays on signoff/pending with
+the crossings.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 12 26
+
+   * - row
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - on the schematic
+   * - phase margin, worst of 0, 1, 10, 100 mA (deg)
+     - at least 45
+     - 47.7
+     - 46.2
+     - 45.9
+     - met
+   * - peak deviation (mV)
+     - at most 150
+     - 823
+     - 1096
+     - 637
+     - missed
+   * - recovery (us)
+     - at most 1
+     - 3.37
+     - 4.3, never settles
+     - 2.20
+     - missed
+   * - load regulation (uV/mA)
+     - at most 50
+     - 0.016
+     - 0.024
+     - 0.015
+     - met
+   * - PSRR at 1 kHz, 100 mA (dB)
+     - at most -40
+     - -75.5
+     - -71.6
+     - -69.1
+     - met
+   * - no-load current (uA)
+     - at most 500
+     - 388
+     - 342
+     - 440
+     - met
+   * - start-up (us)
+     - at most 50
+     - 13.6
+     - 20.1
+     - 10.8
+     - met
+   * - line regulation (mV/V), stretch
+     - at most 3
+     - 0.197
+     - 0.186
+     - 0.204
+     - met
+   * - PSRR at 100 kHz (dB), stretch
+     - at most -20
+     - -21.5
+     - -14.6
+     - -25.7
+     - missed
+   * - EA gain (dB), stretch
+     - at least 60
+     - 80.8
+     - 80.0
+     - 81.2
+     - met
+   * - output error, 3 sigma of 30 samples (%), stretch
+     - within 1
+     - 0.79
+     -
+     -
+     - met
+   * - FOM (ps), stretch
+     - at most 1
+     - 13.7
+     - 19.1
+     - 11.1
+     - missed
+   * - gain margin, worst (dB), stretch
+     - at least 10
+     - -56.4
+     - -42.5
+     - -46.8
+     - missed
+
+Phase margin, unity-gain frequency and gain margin of each load:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - corner
+     - 0 mA
+     - 1 mA
+     - 10 mA
+     - 100 mA
+   * - tt
+     - 48.4, 3.1 MHz, -25.5
+     - 58.9, 12.2 MHz, -38.5
+     - 47.7, 30.9 MHz, -56.4
+     - 58.5, 69.2 MHz, 51.4
+   * - ss_hot
+     - 46.2, 2.1 MHz, -25.4
+     - 61.6, 9.5 MHz, -42.5
+     - 50.5, 25.2 MHz, 71.2
+     - 129.8, 20.7 MHz, 50.7
+   * - ff_cold
+     - 49.4, 4.5 MHz, -27.1
+     - 56.0, 14.6 MHz, -37.0
+     - 45.9, 35.6 MHz, -46.8
+     - 50.0, 86.1 MHz, 50.0
+
+Each edge of the step bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - corner
+     - rising: undershoot, ring-back (mV)
+     - rising: recovery (us)
+     - falling: overshoot, ring-back (mV)
+     - falling: recovery (us)
+   * - tt
+     - 823, 141
+     - 3.37
+     - 494, 253
+     - 3.09
+   * - ss_hot
+     - 1096, 155
+     - 4.3, never settles
+     - 499, 310
+     - 3.29
+   * - ff_cold
+     - 637, 113
+     - 2.20
+     - 377, 129
+     - 2.07
+
+What the numbers mean
+---------------------
+
+The DC rows are met with a wide margin. The loop gain is so high that the load regulation is
+three orders under the limit, and the bench lists that figure as printed, since signoff would
+otherwise take it for a wrong unit. The no-load current is 440 uA at ff_cold, where the
+resistors are low and every mirror runs about 10% high; the hand sum of the sizing gives 423 uA.
+
+The phase margin holds at every load and corner, with 0.9 degree to spare at ff_cold, 10 mA.
+Because Cc ties va to VSENSE above a few hundred kHz, the high-frequency loop gain is MP's gm over
+the 200 pF, so the crossover climbs with load from 2 MHz at 0 mA to 86 MHz at 100 mA. Sweeps of
+MRD's width showed the margin at the middle loads following the pole at vpg, which MRD lifts with
+load. More MRD buys phase margin at 10 mA and costs MT's headroom at full load, and 20 um keeps
+both, just. A smaller Rc (110 Ohm) added about 0.9 degree there. Extraction will add capacitance
+on vpg and va, so this margin is unlikely to survive the layout as it stands.
+
+The gain margin misses at 0 and 1 mA, and at 10 mA except at ss_hot. The error amplifier and M1's
+source both sense VSENSE, so the loop gain seen by the probe changes hands from the amplifier to
+the fast loop at a few hundred kHz. Its phase there turns up through +180 degrees while ``|T|`` is
+still 25 to 56 dB above unity. The locus crosses the negative real axis left of -1 in the counter-
+clockwise sense. The closed loop is stable, since the step runs ring and settle rather than
+oscillate, so the return ratio must carry a right-half-plane pole that this crossing balances. The
+specification's gain margin counts every such crossing, so the row stays missed. The phase margin
+is read as the angle between T and -1 at each unity-gain crossing, with the phase wrapped into
+(-180, 180].
+
+The load step misses by a factor of 4 to 7, and the recovery by 2 to 4. On the rising edge va must
+fall 1.1 V at tt and 1.5 V at ss_hot. The 57 pF of Cc at ss_hot couples va to VSENSE, so until the
+tail can move va, the output has to fall with it. MT and MTB give 50 to 70 uA at 150 mV of droop
+against the 1.2 to 2.2 mA that Cc x 40 mV/ns asks for, and the hand budget of the rising edge
+misses at every corner. The step bench shows the same: 20 ns into the edge va has fallen 0.45 to
+0.7 V and vpg 0.35 to 0.45 V, and the output falls 0.6 to 1.1 V. The error amplifier integrates
+that droop, and the output then rings back 110 to 155 mV high and returns with the amplifier's
+time constant. At ss_hot va falls to 60 mV 2.6 us after the edge starts, MT leaves saturation, and
+the output is still 3% high when the trace ends. On the falling edge vpg goes to VIN and MP turns
+off. The output rises 370 to 500 mV, and the fixed sinks of 108 uA at ss_hot (MT, the divider and
+the bleed) bring it down at 0.5 V/us. The loop then catches it 130 to 310 mV low. The hand budget
+puts 105 mV on this edge at ss_hot with MLSP and MRD as the pull-up. The step bench shows nearly
+five times that, because va and vpg only start back once the output has risen, which the budget
+does not model.
+
+The FOM follows the peak deviation. The PSRR at 100 kHz misses at ss_hot, where MP runs in its
+triode region at 100 mA; the cause has not been traced further.
+
+Hand budgets against the benches
+--------------------------------
+
+The sizing prints its budgets at each corner, and its tests compare them with the whole LDO on
+the dc bench. The hand va and vpg lie within 50 and 30 mV of the bench at six points, and the
+no-load current within 10%. The budgets that miss:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - budget
+     - figure
+     - against
+   * - M1 headroom, ff 125 C 3.6 V 0 mA
+     - -0.327 V
+     - at least 0.100 V
+   * - lowest vpg at ss_hot, pass current
+     - 98.2 mA
+     - at least 100 mA
+   * - rising edge, va pull-down at ss_hot
+     - 50 uA available
+     - 2.2 mA needed
+   * - falling edge, vpg pull-up slope of the last 10 ns at ss_hot
+     - 151 uA available
+     - 296 uA needed
+
+The lowest-vpg budget sets va at MT's VDS,sat plus 100 mV and asks the pass device for 100 mA at
+VSD = 0.45 V with its straps. It misses by 2% at ss_hot. The bench, at VSD = 0.5 V and without
+straps on the schematic, keeps MT 150 mV inside saturation there. The rows that these misses
+bear on stay on signoff/pending.

@@ -18,7 +18,10 @@ export needs gdspy and drops instance transforms, so it is not used.
 |---|---|
 | `make` | builds every template, primitive, layout and netlist from source into build/, then runs signoff on them |
 | `make test` | builds, then runs the unit tests (the CI gate) |
+| `make views` | rebuilds and copies the LDO netlist to views/ldo.spice; commit it after a change of the sizing |
 | `make lock` | copies the locked specification from ../shared/lock; commit the copy |
+| `python -m papril.ldo.sizing` | the hand sizing: the pass device, then the budgets of every part at each corner |
+| `signoff sim signoff/ldo.toml BENCH --schematic` | one bench on the schematic at the three corners, while designing |
 
 CI runs `bash .ci/run` on a fresh clone: it installs what it uses (Debian packages where missing,
 then a venv under build/ from requirements.txt), runs `make test`, prints signoff/pending and runs
@@ -64,7 +67,42 @@ The MOS primitives have ports D, G, S and B; the arrays have D, G and S with the
 source by an ntap strip under every row. Source and drain of the arrays reach TopMetal2 as two
 combs: source to a bus above the array, drain to a bus below it.
 
+## LDO
+
+The LDO exists as a schematic only. papril/ldo/sizing.py sizes every part, and
+papril/ldo/netlist.py writes views/ldo.spice from it (cells ldo and ldo_ea, with the pass array
+parray_pass). signoff checks that the committed views/ldo.spice equals the one just built.
+The circuit, its operating points and the results at the three corners are in
+doc/ldo_schematic.rst.
+
+| pin | function |
+|---|---|
+| VIN | 3.0 to 3.6 V supply, source of the pass device |
+| VOUT | pass-device drain and the load, 2.5 V, 0 to 100 mA, 200 pF |
+| VSENSE | Kelvin sense of the output; M1, the divider, Cd and the Miller branch return here |
+| VREF | 1.25 V reference |
+| VSS | ground and substrate |
+
+Each bench in benches/ is a plain ngspice deck that writes its waveforms with wrdata. signoff
+runs it, then the post command `build/venv/bin/python -m papril.measure.BENCH`, which prints the
+figures.
+
+| bench | what it runs | figures |
+|---|---|---|
+| loop | AC loop gain by a Tian probe between VOUT and VSENSE, 200 pF, load iload | pm_deg, gain_margin_db, ugf_hz |
+| step | 0 to 100 mA and back in 100 ns, each edge from its own operating point, 4.2 us after it | peak_dev_mv, recovery_us, fom_ps and each edge's figures |
+| dc | load sweep, VIN sweep at 100 mA, operating points | load_reg_uv_per_ma, line_reg_mv_per_v, iq_noload_ua, vout_error_pct |
+| psrr | AC from VIN at 100 mA | psrr_1k_db, psrr_100k_db |
+| ea | ldo_ea alone, open loop | gain_db |
+| startup | VIN from 0 to the corner supply in 10 us, no load | startup_us |
+
+Every bench load is compliant (I x tanh(VOUT / 0.1 V)), so a copy that cannot deliver the load
+still converges and prints a failing figure.
+
 ## Results
+
+The LDO's schematic results at the three corners, and what they mean, are in
+doc/ldo_schematic.rst. The tables below are the primitives'.
 
 From `signoff run signoff/primitives.toml` (SIGNOFF PASS), `python -m papril.ldo.sizing` and
 tests/test_pass_extracted.py (`signoff extract`, then ngspice at ss_hot), all run on 2026-12-23.
@@ -84,8 +122,10 @@ The hand budget of the straps is 16% under the extracted figure; the pass curren
 |---|---|
 | papril/tech | layers and rules, KLayout template builder, laygo2 grids and vias, GDS converter |
 | papril/primitives | one module per primitive |
-| papril/ldo | hand sizing |
+| papril/ldo | hand sizing, budgets, netlist generator |
+| papril/measure | figures of the benches' waveforms |
 | benches | ngspice decks run by signoff |
+| views | committed netlist of the LDO (generated) |
 | signoff | configurations, the copied specification, pending |
 | doc | design notes, the design review table, CI times |
-| tests | pytest, with cases/ written here and fixtures/ taken from elsewhere |
+| tests | pytest, with cases/ written here, fixtures/ taken from elsewhere and faults/ planted by signoff |
