@@ -2,9 +2,9 @@ CI times
 ========
 
 Steps of ``bash .ci/run`` on a clean clone with an empty HOME, pinned to two cores
-(``taskset -c 0,1``), run of 2026-12-23 on commit "Compare the extracted strap drop of the pass
-device with the hand budget". These replace the estimates of the architecture's CI budget for the
-steps that exist so far.
+(``taskset -c 0,1``), run of 2026-12-23 on commit 25e3e8d ("Schematic results of the LDO at
+three corners, the budgets against the benches, and the review table brought up to date"). These
+replace the estimates of the architecture's CI budget for the steps that exist so far.
 
 .. list-table::
    :header-rows: 1
@@ -15,23 +15,27 @@ steps that exist so far.
      - seconds
    * - install (venv from requirements.txt; no Debian package was missing)
      -
+     - 17
+   * - build (templates, primitives, the LDO netlist)
+     - 4 cells, 1 netlist
      - 22
-   * - build (templates, primitives)
-     - 4 cells
-     - 23
-   * - test (pytest, with one ``signoff extract`` of parray_pass)
-     - 85 tests
-     - 63
+   * - test (pytest, with one ``signoff extract`` of parray_pass and the budgets' ngspice runs)
+     - 336 tests
+     - 101
    * - signoff primitives (DRC, LVS, RC extraction, bench pass_dc at ss_hot)
      - 4 cells
-     - 33
-   * - signoff ldo (nothing built; every binding row open)
-     - 2 cells
-     - 1
+     - 30
+   * - signoff ldo on the schematic (loop at 4 loads, step, dc, psrr, ea, startup at 3 corners;
+       dc on 30 samples; faults pass_quarter and miller_one_unit)
+     - 6 benches
+     - 112
    * - total
      -
-     - 142
+     - 282
+
+Inside the signoff ldo step the spec check took 89 s and the two faults 22 s. ``make test``
+builds again before it tests, so the build runs twice; the test step's 101 s include that.
 
 Extraction of parray_pass with parasitics = "rc" (6 rows, 480 gated fingers plus dummies;
-14,544 resistors): 18 s for ``signoff extract`` alone on the same two cores, and 17 s for the
-pex check of all four cells inside ``signoff run``, where DRC and LVS run alongside.
+14,544 resistors): 18 s for ``signoff extract`` alone on two cores, in the run of the skeleton
+issue.
