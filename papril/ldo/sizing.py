@@ -590,7 +590,7 @@ def ldo_cell(pass_array):
         Resistor("RL", "vfb", "VSS", DIVIDER_SEGMENTS, *SEGMENT),
 
         # LS FVF
-        Mos("M1", "p", "va", "vea", "VSENSE", "VSENSE", 80000, 500, 8, TAIL),
+        Mos("M1", "p", "va", "vea", "VSENSE", "VSENSE", 80000, 500, 8, TAIL + 5 * CCDB_REST),
         source("MT", "n", "va", TAIL),
         Mos("MTB", "n", "va", "vb", "VSS", "VSS", 20000, 2000, 5, 5 * CCDB_REST),
         Mos("MLS", "p", "VSS", "va", "vpg", "vpg", 72000, 450, 8),
