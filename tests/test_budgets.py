@@ -345,7 +345,7 @@ def test_wrong_kit_raises(design, tmp_path):
 
 
 def test_printed_values():
-    values = budgets.printed((CASES / "budgets_op_good.txt").read_text(),
+    values = sizing.parse_values((CASES / "budgets_op_good.txt").read_text(),
                              ["v(mt_s)", "@n.xmt.nsg13_hv_nmos[vdss]"])
     assert values["v(mt_s)"] == pytest.approx(-0.5803831888)
     assert values["@n.xmt.nsg13_hv_nmos[vdss]"] == pytest.approx(0.16064917728)
@@ -358,7 +358,7 @@ def test_printed_values():
 ])
 def test_printed_garbled_raises(case, names, message):
     with pytest.raises(sizing.SizingError, match=message):
-        budgets.printed((CASES / case).read_text(), names)
+        sizing.parse_values((CASES / case).read_text(), names)
 
 
 def test_sweep_table():

@@ -1,7 +1,6 @@
 """Hand budgets of the LDO at its corners, from device-level runs of the kit's models."""
 import bisect
 import math
-import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -94,30 +93,6 @@ class Row:
         if self.limit is None:
             return None
         return self.value >= self.limit if self.bound == "min" else self.value <= self.limit
-
-
-# printed values
-
-PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
-
-
-def printed(text, names):
-    """Values that ngspice printed as 'name = value', by lower-case name; each must appear once as a number."""
-    values = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line)
-        if not match:
-            continue
-        name, value = match.group(1).lower(), match.group(2)
-        if name in values:
-            raise sizing.SizingError(f"{name} printed twice")
-        if not sizing.NUMBER.match(value):
-            raise sizing.SizingError(f"printed {name} {value!r} is not a number")
-        values[name] = float(value)
-    missing = [name for name in names if name.lower() not in values]
-    if missing:
-        raise sizing.SizingError(f"not printed: {', '.join(missing[:3])}")
-    return {name: values[name.lower()] for name in names}
 
 
 def table(path, names):
@@ -545,7 +520,7 @@ class Bench:
             f"alter VOUT dc={corner.vin - sizing.VSD:.4f}",
             sweep, f"wrdata {tag}_low.dat i(vout)",
         )
-        values = printed(self.run("\n".join(lines) + "\n", tag), scalars)
+        values = sizing.parse_values(self.run("\n".join(lines) + "\n", tag), scalars)
 
         i_ref = -values["i(vrefb)"]
         if not i_ref > 0:
@@ -659,7 +634,7 @@ class Bench:
         lines += netlist.lines(replace(mtb, d="vtb", g=md4.d))
         name = op_name(mtb, "ids")
         lines += control("op", f"print {name}")
-        current = printed(self.run("\n".join(lines) + "\n", f"boost_{corner.name}"), [name])[name]
+        current = sizing.parse_values(self.run("\n".join(lines) + "\n", f"boost_{corner.name}"), [name])[name]
         if not current > 0:
             raise sizing.SizingError(f"{mtb.name} carries {current!r} A at {corner.name}")
         return current
@@ -692,7 +667,7 @@ class Bench:
             lines += netlist.lines(copy)
             names.append(op_name(copy, "gds"))
         lines += control("op", f"print {' '.join(names)}")
-        values = printed(self.run("\n".join(lines) + "\n", f"rz_{corner.name}"), names)
+        values = sizing.parse_values(self.run("\n".join(lines) + "\n", f"rz_{corner.name}"), names)
         gds = [values[name] for name in names]
         if not all(g > 0 for g in gds):
             raise sizing.SizingError(f"MZ has no positive gds at {corner.name}: {gds}")

@@ -210,7 +210,7 @@ def operating_point(title, corner, circuit, prints):
     return "\n".join(lines) + "\n"
 
 
-PRINTED = re.compile(r"^\s*([iv]\([^()\s]+\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
+PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
 def parse_current(text):
@@ -230,10 +230,10 @@ def parse_values(text, names):
             if not NUMBER.match(value):
                 raise SizingError(f"printed {name} {value!r} is not a number")
             printed[name] = float(value)
-    missing = [name for name in names if name not in printed]
+    missing = [name for name in names if name.lower() not in printed]
     if missing:
         raise SizingError(f"not printed: {', '.join(missing[:3])}")
-    return {name: printed[name] for name in names}
+    return {name: printed[name.lower()] for name in names}
 
 
 def run_ngspice(text, rundir, tag, kit=KIT):
