@@ -39,3 +39,15 @@ def test_dc_bench_prints_failing_figure_for_too_small_pass_device(tmp_path, caps
     figures = run_dc(tmp_path / "quarter", quarter, capsys)
     assert figures["load_reg_uv_per_ma"] > 50
     assert abs(figures["vout_error_pct"]) > 1
+
+
+def test_step_bench_probes_devices_of_the_netlist():
+    bench = (benchrun.ROOT / "benches" / "step.sp").read_text()
+    text = netlist.text(sizing.design(power_array.PowerArray("parray_pass", 6)))
+    probed = set(re.findall(r"@n\.xdut\.(\S+?)\.nsg13_hv_[np]mos\[ids\]", bench))
+    assert {"xmt", "xmtb", "xmls", "xm1", "xpass.xm1"} <= probed
+    cells = {"": "ldo", "xpass": "parray_pass"}
+    for path in probed:
+        owner, _, device = path.rpartition(".")
+        body = re.search(rf"(?ms)^\.subckt {cells[owner]} .*?^\.ends", text)[0]
+        assert re.search(rf"(?m)^{device} ", body, re.I), path
