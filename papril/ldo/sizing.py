@@ -419,25 +419,30 @@ CAP_SIDE = 25000
 # currents, counts and replica ratios
 RB_SEGMENTS = 12
 DIVIDER_SEGMENTS = 12
-TAIL = 30e-6
-CCDB_REST = 2.5e-6
+TAIL = 10e-6
+CCDB_REST = 1.25e-6
 MLSP_REF = 15e-6
-RD_SEGMENTS = 24
+RD_SEGMENTS = 4
 CD_UNITS = 2
 
 # A minimum pass current lowers VPG at zero load, which M1's headroom at ff, 3.6 V needs,
 # and raises the pass device's gm where the output pole is lowest.
-BLEED = 80e-6
+BLEED = 120e-6
 
 # MRD, a 1/240 diode replica of the pass device on VPG, makes MLS sink a share of the load
 # current, so the VPG pole rises with load as the loop's crossover does.
 REPLICA_DIODE = 20000
 REPLICA = 500
 
-# Cc and Cp are the smallest arrays that kept 45 degrees at every load and corner on the loop
-# bench; every unit of Cc is charge that VA must move in a load step.
-CC_UNITS = 55
-CP_UNITS = 50
+# Miller compensation in two shares. Rc-Cc on va is what damps the fast loop, and every unit of
+# it is charge that va must move in a load step. Cb drives va through the common-gate MCG from
+# the low-impedance node cy, so va slews past it; its branch runs at 1.25 uA to keep MCG's gm well
+# under M1's, since on its own it gives no phase lead at the fast loop's crossover.
+CC_UNITS = 50
+RC_SEGMENTS = 2
+CB_UNITS = 80
+BUFFER_BIAS = 1.25e-6
+CP_UNITS = 35
 
 
 @dataclass(frozen=True)
@@ -590,9 +595,9 @@ def ldo_cell(pass_array):
         Resistor("RL", "vfb", "VSS", DIVIDER_SEGMENTS, *SEGMENT),
 
         # LS FVF
-        Mos("M1", "p", "va", "vea", "VSENSE", "VSENSE", 80000, 500, 8, TAIL + 5 * CCDB_REST),
+        Mos("M1", "p", "va", "vea", "VSENSE", "VSENSE", 80000, 500, 8, TAIL + 10 * CCDB_REST + BUFFER_BIAS),
         source("MT", "n", "va", TAIL),
-        Mos("MTB", "n", "va", "vb", "VSS", "VSS", 20000, 2000, 5, 5 * CCDB_REST),
+        Mos("MTB", "n", "va", "vb", "VSS", "VSS", 80000, 2000, 20, 10 * CCDB_REST),
         Mos("MLS", "p", "VSS", "va", "vpg", "vpg", 72000, 450, 8),
         Mos("MLSP", "p", "vpg", "vbls", "VIN", "VIN", 64000, 2000, 8, 8 * MLSP_REF),
         Mos("MLSB", "p", "vbls", "vbls", "VIN", "VIN", 8000, 2000, 1, MLSP_REF),
@@ -608,17 +613,27 @@ def ldo_cell(pass_array):
         Mos("MF3", "n", "vpg", "nf", "VSS", "VSS", 8000, 1000, 2),
         Mos("MF4", "n", "vpg", "nf", "st", "VSS", 4000, 1000),
 
-        # CCDB
-        Mos("MD1", "p", "vcb", "vcb", "VIN", "VIN", 4000, 2000, 1, CCDB_REST),
+        # CCDB: MD3 at half of MD1's width rests at half its current, and MTB at 20 times MD4
+        Mos("MD1", "p", "vcb", "vcb", "VIN", "VIN", 160000, 2000, 40, CCDB_REST),
         source("MD2", "n", "vcb", CCDB_REST),
-        Mos("MD3", "p", "vb", "vc", "VIN", "VIN", 4000, 2000, 1, CCDB_REST),
-        Mos("MD4", "n", "vb", "vb", "VSS", "VSS", 4000, 2000, 1, CCDB_REST),
+        Mos("MD3", "p", "vb", "vc", "VIN", "VIN", 80000, 2000, 20, CCDB_REST / 2),
+        Mos("MD4", "n", "vb", "vb", "VSS", "VSS", 4000, 2000, 1, CCDB_REST / 2),
         Resistor("RD", "vcb", "vc", RD_SEGMENTS, *RD_SEGMENT),
         Capacitor("CD", "VSENSE", "vc", CD_UNITS),
 
-        # Miller branch
-        Resistor("RC", "va", "cx", 1, *RC_SEGMENT),
+        # Miller branch, direct share
+        Resistor("RC", "va", "cx", RC_SEGMENTS, *RC_SEGMENT),
         Capacitor("CC", "cx", "VSENSE", CC_UNITS),
+
+        # Miller branch, buffered share
+        # MCGD is wide to hold vcg near 0.65 V; higher, MCG goes into triode at ss_hot, 100 mA
+        # (va 0.31 V), and Cb then couples the supply ripple on va into VSENSE.
+        Mos("MCG", "n", "va", "vcg", "cy", "VSS", 640000, 1000, 64),
+        source("MCK", "n", "cy", BUFFER_BIAS),
+        source("MCGB", "p", "vcg", I_REF),
+        Mos("MCGD", "n", "vcg", "vcg", "VSS", "VSS", 32000, 2000, 8, I_REF),
+        Capacitor("CB", "VSENSE", "cy", CB_UNITS),
+        Capacitor("CG", "vcg", "VSS", 10),
 
         # dynamic pole-zero: Mz gated from a replica of the pass device
         Mos("MR", "p", "vzg", "vpg", "VIN", "VIN", REPLICA, power_array.L),
