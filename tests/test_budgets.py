@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -69,8 +70,15 @@ def whole(design, tmp_path_factory):
     return runs
 
 
+# Listed miss: at ff, 125 C, 3.6 V and 0 mA the output rises out of regulation, the overshoot
+# detector fires and its sink holds the output with about 290 uA more pass current. The hand
+# level shifter has no such sink, so its vpg reads 46 mV high there.
+SHUNT_AT_FF_HOT = pytest.mark.xfail(strict=True, reason="the overshoot sink shunts the output at ff_hot, 0 mA")
+
+
 @pytest.mark.parametrize("corner, load", [
-    ("tt", 0.0), ("tt", 0.1), ("ss_hot", 0.0), ("ss_hot", 0.1), ("ff_cold", 0.0), ("ff_hot", 0.0),
+    ("tt", 0.0), ("tt", 0.1), ("ss_hot", 0.0), ("ss_hot", 0.1), ("ff_cold", 0.0),
+    pytest.param("ff_hot", 0.0, marks=SHUNT_AT_FF_HOT),
 ])
 def test_level_shifter_matches_whole_ldo(bench, whole, corner, load):
     shift = bench.shift(EXTREME.get(corner) or sizing.CORNERS[corner], load)
@@ -412,7 +420,7 @@ def test_report_has_every_budget(rows):
     cells = [line for line in text.splitlines() if "checks meet" not in line]
     assert sum(line.count(" MISS") for line in cells) == misses
     ff_hot = next(line for line in text.splitlines() if line.startswith("ff_hot"))
-    assert "-0.3" in ff_hot and "MISS" in ff_hot
+    assert re.search(r" -0\.\d+ / 0\.100 MISS", ff_hot)
 
 
 def test_report_row_without_limit():

@@ -788,7 +788,7 @@ def quiescent(design, data):
     tails = {}
     for cell, vin, ground in ((design.ldo, "VIN", "VSS"), (design.ea, ea_vin, ea_ground)):
         for p in on_vin(cell, vin):
-            if p.current:
+            if p.current is not None:
                 bias += p.current * data.scale
             elif cell is design.ldo and p.g == "vpg":
                 bias += data.high.column_at(op_name(p, "ids"), vsg_rest)

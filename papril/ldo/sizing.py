@@ -444,6 +444,11 @@ CB_UNITS = 80
 BUFFER_BIAS = 1.25e-6
 CP_UNITS = 35
 
+# Overshoot detector: M1R, a quarter of M1, against the trip sink MRK. M1R rests at about 5.6 uA,
+# so rd leaves VSS once M1 carries about 1.5 times its rest current (35 to 40 mV of overshoot),
+# and fires an output sink, MLSP's boost and a va pull-up, all off at rest.
+TRIP = 8.75e-6
+
 
 @dataclass(frozen=True)
 class Mos:
@@ -634,6 +639,18 @@ def ldo_cell(pass_array):
         Mos("MCGD", "n", "vcg", "vcg", "VSS", "VSS", 32000, 2000, 8, I_REF),
         Capacitor("CB", "VSENSE", "cy", CB_UNITS),
         Capacitor("CG", "vcg", "VSS", 10),
+
+        # overshoot detector
+        Mos("M1R", "p", "rd", "vea", "VSENSE", "VSENSE", 20000, 500, 2),
+        source("MRK", "n", "rd", TRIP),
+        Mos("MRN", "n", "rd", "rd", "VSS", "VSS", 2000, 1000),
+
+        # overshoot boosters
+        Mos("MRS", "n", "VOUT", "rd", "VSS", "VSS", 160000, 500, 16, 0.0),
+        Mos("MRL", "n", "vbls", "rd", "VSS", "VSS", 8000, 1000, 2, 0.0),
+        Mos("MRM", "n", "rp", "rd", "VSS", "VSS", 4000, 1000, 1, 0.0),
+        Mos("MRP", "p", "rp", "rp", "VIN", "VIN", 4000, 1000, 1, 0.0),
+        Mos("MRV", "p", "va", "rp", "VIN", "VIN", 96000, 1000, 24, 0.0),
 
         # dynamic pole-zero: Mz gated from a replica of the pass device
         Mos("MR", "p", "vzg", "vpg", "VIN", "VIN", REPLICA, power_array.L),
