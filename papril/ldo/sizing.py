@@ -444,10 +444,12 @@ CB_UNITS = 80
 BUFFER_BIAS = 1.25e-6
 CP_UNITS = 35
 
-# Overshoot detector: M1R, a quarter of M1, against the trip sink MRK. M1R rests at about 5.6 uA,
-# so rd leaves VSS once M1 carries about 1.5 times its rest current (35 to 40 mV of overshoot),
-# and fires an output sink, MLSP's boost and a va pull-up, all off at rest.
-TRIP = 8.75e-6
+# Overshoot detector: M1R, a quarter of M1, against the trip sinks MRK and MRKB, which copy 3/8
+# of MT and 8/20 of MTB. The trip then stays near 1.5 times M1R's rest current at every corner
+# and follows the CCDB; a fixed trip sat within 3 sigma of M1R's rest current at ff_cold. Once
+# tripped, rd fires an output sink, MLSP's boost and a va pull-up, all off at rest.
+TRIP = 3.75e-6
+TRIP_CCDB_FINGERS = 8
 
 
 @dataclass(frozen=True)
@@ -643,6 +645,7 @@ def ldo_cell(pass_array):
         # overshoot detector
         Mos("M1R", "p", "rd", "vea", "VSENSE", "VSENSE", 20000, 500, 2),
         source("MRK", "n", "rd", TRIP),
+        Mos("MRKB", "n", "rd", "vb", "VSS", "VSS", 4000 * TRIP_CCDB_FINGERS, 2000, TRIP_CCDB_FINGERS),
         Mos("MRN", "n", "rd", "rd", "VSS", "VSS", 2000, 1000),
 
         # overshoot boosters
@@ -714,7 +717,7 @@ def main(argv=None):
     parser.add_argument("--pass-only", action="store_true", help="size the pass device and skip the budgets")
     args = parser.parse_args(argv)
     # budgets reads the parts from this module
-    from papril.ldo import budgets
+    from papril.ldo import boosters, budgets
     try:
         sizing = size(args.rows, rundir=args.rundir)
         print(report(sizing))
@@ -725,6 +728,10 @@ def main(argv=None):
                     sizing.chosen.source_ohms, sizing.chosen.drain_ohms))
             print()
             print(budgets.report(rows))
+            with tempfile.TemporaryDirectory(prefix="boosters_", dir=RUNS) as scratch:
+                rest = boosters.rest_gm(design(sizing.array), args.rundir or scratch)
+            print()
+            print(boosters.report(rest, design(sizing.array)))
     except SizingError as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 2
