@@ -37,8 +37,9 @@ not exist yet, the last column says so.
        at VA from the boosted tail, 0.3 mA of VPG pull-up at 12 pF. Cc as small as the phase
        margin allows.
      - tests/test_budgets.py: 150 uA of pull-up at 12 pF reports 274 mV, a miss. The step bench
-       prints vpg, va, vb (the boosted tail's gate), nf (the PFA's sense) and vea at 0, 5, 10 and
-       20 ns of each edge at every corner. The tail and MLS currents are not printed yet.
+       prints vpg, va, vb, nf and vea and the currents of MP, M1, MT, MTB, MLS, MLSP, MRD, the
+       PFA, the CCDB, MCG and the overshoot boosters at 0, 5, 10 and 20 ns of each edge at every
+       corner. Load step on the schematic reads them edge by edge.
    * - 3
      - ss, 125 C, 3.0 V, 100 mA DC. A 4,000 um pass device gives only 104 mA at the planned VPG
        and VSD = 0.5 V, so 45 mV of strap drop puts the LDO in dropout.
@@ -80,7 +81,8 @@ not exist yet, the last column says so.
        overshoot or add a transient sink.
      - tests/test_netlist.py holds the split tail. The hand sizing prints the recovery with the
        fixed sinks at ss_hot (0.33 us after 150 mV). The step bench at ss_hot prints v(vb) and
-       each edge's recovery. The CCDB-off copy is still to come.
+       each edge's recovery. The overshoot detector of attempt 3 is the transient sink (falling
+       recovery 0.15 to 0.29 us). The CCDB-off copy is still to come.
    * - 7
      - Phase margin at 0 and 1 mA with Mz gated from VPG. VPG is highest at light load, so Mz
        has its lowest resistance there and the zero moves the wrong way.
@@ -203,7 +205,10 @@ The changed plan was read once more, with the requirements and the kit's mismatc
      - moderate
      - Size for +4.5 sigma, print rest gm at 0, 3 and 4.5 sigma, and run the loop at 0 and
        1 mA on a copy with a +4.5 sigma source in one gate of each booster pair.
-     - None yet (papril:case:booster_mismatch).
+     - papril/ldo/boosters.py prints the rest gm of every booster at 0, 3 and 4.5 sigma at the
+       three corners, and tests/test_boosters.py holds it under 5% and runs the loop at 0 and
+       1 mA on the 4.5 sigma copy (51.7 degrees or more). The sampled mc runs are still to come
+       (papril:case:booster_mismatch).
 
 Review of the load-step changes
 -------------------------------
@@ -235,5 +240,124 @@ Review of the load-step changes
      - moderate
      - Peak = (S/K)(1 + exp(-pi zeta / sqrt(1 - zeta^2))), checked at one damped point against
        the ramp integration.
-     - None yet: the hand sizing integrates the ramp, but the closed form is not compared with
-       it.
+     - Load step on the schematic compares the closed form with the step bench at 10 to 15 mA,
+       tt: 8.0 mV against 43.7 mV. It is not compared with the hand integration.
+
+Review of attempt 2
+-------------------
+
+Attempt 2 of Load step on the schematic (split Miller compensation with a buffered share, a wider
+CCDB) was given, with the requirements and the plan, to a reviewer with no part in it, who worked
+by reading and 24 ngspice runs of the kit's HV models on the netlist of c8d3bfa.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 21
+     - The first load step after power-up. The VIN ramp drags cy up through Cb to 2.3 V (ss_hot),
+       and MCK's 1.25 uA takes 100 to 140 us to bring it back, so MCG is off. A step 60 us after
+       the ramp undershoots 643 mV at ss_hot and 378 mV at ff_cold, against 411 and 246 mV from
+       the DC operating point.
+     - serious
+     - A return path for cy that is fast above its rest level and negligible at rest, or a
+       power-on hold of cy.
+     - None yet: no bench steps the load after a VIN ramp (papril:case:step_sequence).
+   * - 22
+     - Rising steps 2 us apart. MCG conducts one way only, so cy ratchets up at each edge and the
+       undershoot grows from 411 to 538 to 604 mV at ss_hot (307, 388, 456 mV at tt). The step
+       bench starts every edge from the DC operating point and cannot see it.
+     - serious
+     - The return path of finding 21, bringing cy back within about 1 us.
+     - None yet (papril:case:step_sequence).
+   * - 23
+     - ss_hot, 100 mA DC. MCG runs at VDS 97 mV against a VDS,sat of 134 mV, and psrr_100k drops
+       to -12.7 dB at ss_hot and -20.6 dB at tt.
+     - moderate
+     - A lower cy (MCG at a lower current density or a lower vcg) until MCG keeps 100 mV of
+       headroom, and a headroom row for MCG in the sizing.
+     - None yet; the psrr bench prints the stretch row, which stays missed.
+   * - 24
+     - Extraction. About 1.9 degrees are lost per pF on va at ff_cold, 10 mA; with 1 pF the
+       margin is 43.8 degrees at 10 mA and 42.7 at 100 mA.
+     - moderate
+     - Retune Rc, Cc and Cp for 2 degrees above the row with 1 pF on va, and give va a routing
+       budget.
+     - None yet: the layout does not exist, and the schematic keeps 0.9 degree to spare.
+   * - 25
+     - No-load current at ff_cold rises to 476 uA (486 uA with attempt 3), leaving 14 uA to the
+       row; the extra bleed lowers vpg by only 9 mV at ff, 125 C, 3.6 V.
+     - minor
+     - Take the bleed back to 80 uA unless a row needs 120 uA.
+     - The dc bench at ff_cold (485.7 uA). Not acted on yet.
+
+Review of attempt 3
+-------------------
+
+Attempt 3 (the overshoot detector M1R against a trip sink, with the boosters MRS, MRL and MRV)
+was reviewed the same way, by a second reviewer, on the netlist of 856f39a. That version had a
+fixed trip of 8.75 uA. Finding 26 led to the trip that copies M1's tail (629630e); the others
+hold for the kept design as well, except where the last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 26
+     - ff_cold, 0 mA, mismatch. With a fixed trip, MRS reaches 5% of gm1 with 4.2 mV at M1R's
+       gate, under the 7.2 mV of 4.5 sigma, and the margin falls to 28.6 degrees. The kit's
+       mismatch sample 8 rests with MRS at 1.06 gm1. M1R also carries 1.08 to 1.15 times a
+       quarter of M1's current, since it runs at a VSD of 2.4 V.
+     - serious
+     - A trip that follows M1's tail, a ratio that covers the copy's error, and a larger M1R.
+     - The trip now copies MT and MTB (629630e). papril/ldo/boosters.py and tests/test_boosters.py
+       hold every off-at-rest device under 0.1% of gm1 at 4.5 sigma on M1R at the three corners;
+       at 8 sigma MRS reaches 27% at ff_cold (a scratch run at 629630e). The trip sink's own mismatch is not in the offset
+       copy, and the sampled mc runs are still to come (papril:case:booster_mismatch).
+   * - 27
+     - tt and ff, 125 C, 3.6 V, 0 mA. M1 has no headroom (finding 5), vea goes to its rail, and
+       M1R fires at rest: MRS sinks 231 uA at ff, the detector works as a shunt regulator, the
+       no-load current is 740 uA, the margin is 13 to 15 degrees and a 1 mA step rings at 7 to
+       11 MHz. MRV lifts va 41 mV above VSENSE.
+     - serious
+     - Give M1 its headroom at light load (finding 5); keep MRV from lifting va above VSENSE.
+     - None yet. The boosters' rest gm at tt and ff, 125 C, 3.6 V is over 10 times gm1 in a
+       scratch run of the offset table at 629630e (papril:crossings).
+   * - 28
+     - ss_hot, 100 to 0 mA. The overshoot is 164 mV, over the row. The sink starts 14 to 16 ns
+       after M1 passes the trip, because rd carries 94 um2 of gate and is charged by a few uA, and
+       it hunts with a 35 ns period during the ramp.
+     - serious
+     - Current gain into rd, or a buffer driving MRS; damp the sink with a dV/dt term.
+     - The step bench (167 mV at ss_hot for the kept design); peak_deviation stays on
+       signoff/pending.
+   * - 29
+     - Start-up, 10 us ramp. M1R reads VSENSE - vea, so the sink fires in pulses of up to 4 to
+       5.7 mA while the output is still low, with dips of 291 mV (tt) and 634 mV (ss_hot). The
+       start-up row still passes (11.3 and 15.7 us).
+     - moderate
+     - Fire the sink only when the output is high, for example from vfb against VREF.
+     - The startup bench prints only the start-up time. None yet for the dips.
+   * - 30
+     - ff_cold no-load current under mismatch. Two of 30 kit samples (seeds 8 and 19) draw 507
+       and 501 uA with the fixed trip.
+     - moderate
+     - The fix of finding 26; a smaller M1R.
+     - None yet: the no-load current does not run on samples (papril:characterisation:mismatch30).
+   * - 31
+     - ff_cold, 0 mA, VIN 3.6 to 3.0 V in 1 us. The output dips to 2.240 V and overshoots to
+       2.729 V 1.5 us later, with vea still wound up.
+     - minor
+     - The output-referred trip of finding 29.
+     - None: no row covers line transients.
+

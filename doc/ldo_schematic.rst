@@ -12,12 +12,20 @@ Circuit
 
 The pass device MP (parray_pass, 4,800 um of pmosHV at L = 0.45 um) has its gate on vpg. M1
 senses VSENSE at its source, takes the error amplifier's output vea on its gate and carries the
-tail: a fixed 30 uA in MT and a boosted part in MTB that the CCDB drives. Its drain va drives the
+tail: a fixed 10 uA in MT and a boosted part in MTB that the CCDB drives. Its drain va drives the
 level shifter MLS, a PMOS follower in its own n-well whose source is vpg. MLSP pulls vpg up with
 120 uA, and MRD, a diode-connected copy of MP at 1/240 of its width, adds a share of the load
 current into vpg. MLS must sink that share, so its transconductance, and with it the pole at vpg,
-grows with the load. A bleed of 80 uA from VOUT keeps MP at about 150 uA at zero load, which
+grows with the load. A bleed of 120 uA from VOUT keeps MP at about 180 uA at zero load, which
 lowers vpg there and raises MP's gm where the output pole is lowest.
+
+The Miller compensation between va and VSENSE comes in two shares. Rc and Cc sit directly on va
+and damp the fast loop. Cb drives va through MCG, a common-gate NMOS whose source cy is a
+low-impedance node, so va can slew past Cb in a load step while Cb still splits the poles in small
+signal. An overshoot detector, M1R, is a quarter copy of M1 working against the trip sinks MRK and
+MRKB. When the output rises, M1's current grows, rd leaves VSS and turns on an output sink MRS, a
+pull-down MRL on MLSP's bias and a va pull-up MRV. All three are off at rest. Load step on the
+schematic explains why the step needs both, and what the three attempts behind them gave.
 
 The error amplifier ldo_ea is a recycling folded cascode. Its PMOS input pair is split in halves,
 the cross-coupled NMOS mirrors have K = 3, and the load is a low-voltage cascode mirror. It
@@ -35,25 +43,38 @@ compares VREF with VFB = VSENSE / 2 and holds the DC output at 2 x VREF.
      - 6 rows of 80 fingers of 10 um, 121.6 mA at ss_hot, VSG 1.8 V, VSD 0.45 V, with straps
    * - LS FVF
      - M1, MT, MTB, MLS, MLSP with MLSB, MSA, MLSK, MCS
-     - M1 80 / 0.5 um; MT 30 uA; MLS 72 / 0.45 um in its own well; MLSP 120 uA
+     - M1 80 / 0.5 um; MT 10 uA; MLS 72 / 0.45 um in its own well; MLSP 120 uA
    * - load share on vpg
      - MRD
      - 20 / 0.45 um diode from VIN, 1/240 of MP
    * - CCDB
      - CD, RD, MD1 to MD4, MTB
-     - CD 2 units (1.9 pF), RD 24 segments (491 kOhm), MTB 12.5 uA at rest
+     - CD 2 units (1.9 pF), RD 4 segments of 0.5 x 40 um; MD1 40 and MD3 20 fingers of 4 / 2 um,
+       MTB 20 fingers at 20 times MD4, 12.5 uA at rest
    * - PFA
      - MF1 to MF4
      - MF1 a small copy of MLS sensing vpg - va; MF3 discharges vpg, MF4 steers MLSP's bias
    * - error amplifier
      - ldo_ea
      - tail 20 uA, K = 3, about 60 uA in all
-   * - Miller branch
+   * - Miller branch, direct share
      - RC, CC
-     - RC 110 Ohm; CC 55 units of 25 x 25 um (51.8 pF at typical, 57 pF at wcs)
+     - RC 2 segments of 3 x 1 um (about 220 Ohm); CC 50 units of 25 x 25 um (47 pF at typical)
+   * - Miller branch, buffered share
+     - CB, MCG, MCK, MCGB, MCGD, CG
+     - CB 80 units; MCG 640 / 1 um in 64 fingers at 1.25 uA; vcg from 10 uA into MCGD 32 / 2 um,
+       about 0.65 V, with CG 10 units
+   * - overshoot detector
+     - M1R, MRK, MRKB, MRN
+     - M1R 20 / 0.5 um, a quarter of M1; the trip copies 3/8 of MT (MRK, 3.75 uA) and 8/20 of
+       MTB (MRKB)
+   * - overshoot boosters
+     - MRS, MRL, MRM, MRP, MRV
+     - MRS 160 / 0.5 um sink on VOUT; MRL 8 / 1 um on MLSP's bias; MRV 96 / 1 um va pull-up
+       through MRM and MRP; all off at rest
    * - dynamic pole-zero
      - CP, MZ, MR, MZD, MZB
-     - CP 50 units (47.1 pF at typical); MZ 10 / 0.5 um gated by vzg from the replica MR
+     - CP 35 units (33 pF at typical); MZ 10 / 0.5 um gated by vzg from the replica MR
    * - divider
      - RT, RL
      - 2 x 12 segments of 1 x 40 um rppd, 124 kOhm each at typical
@@ -62,7 +83,7 @@ compares VREF with VFB = VSENSE / 2 and holds the DC output at 2 x VREF.
      - 10 uA from VREF / RB, RB 12 segments; start-up branch MSU1 to MSU3
    * - minimum pass current
      - MBL
-     - 80 uA from VOUT
+     - 120 uA from VOUT
 
 The current sources are whole fingers of two units of 10 uA: 8 fingers of 8 / 2 um for NMOS,
 in weak inversion for a low VDS,sat, and one finger of 8 / 2 um for PMOS.
