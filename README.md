@@ -20,7 +20,7 @@ export needs gdspy and drops instance transforms, so it is not used.
 | `make test` | builds, then runs the unit tests (the CI gate) |
 | `make views` | rebuilds and copies the LDO netlist to views/ldo.spice; commit it after a change of the sizing |
 | `make lock` | copies the locked specification from ../shared/lock; commit the copy |
-| `python -m papril.ldo.sizing` | the hand sizing: the pass device, then the budgets of every part at each corner |
+| `python -m papril.ldo.sizing` | the hand sizing: the pass device, the budgets of every part at each corner, and the boosters' rest gm with 0, 3 and 4.5 sigma offsets |
 | `signoff sim signoff/ldo.toml BENCH --schematic` | one bench on the schematic at the three corners, while designing |
 
 CI runs `bash .ci/run` on a fresh clone: it installs what it uses (Debian packages where missing,
@@ -73,7 +73,9 @@ The LDO exists as a schematic only. papril/ldo/sizing.py sizes every part, and
 papril/ldo/netlist.py writes views/ldo.spice from it (cells ldo and ldo_ea, with the pass array
 parray_pass). signoff checks that the committed views/ldo.spice equals the one just built.
 The circuit, its operating points and the results at the three corners are in
-doc/ldo_schematic.rst.
+doc/ldo_schematic.rst. doc/ldo_step.rst explains what sets each edge of the load step and keeps
+the attempts to meet the step rows, and doc/design_review.rst the findings of every review with
+what covers them.
 
 | pin | function |
 |---|---|
@@ -90,7 +92,7 @@ figures.
 | bench | what it runs | figures |
 |---|---|---|
 | loop | AC loop gain by a Tian probe between VOUT and VSENSE, 200 pF, load iload | pm_deg, gain_margin_db, ugf_hz |
-| step | 0 to 100 mA and back in 100 ns, each edge from its own operating point, 4.2 us after it | peak_dev_mv, recovery_us, fom_ps and each edge's figures |
+| step | 0 to 100 mA and back in 100 ns, each edge from its own operating point, 4.2 us after it | peak_dev_mv, recovery_us, fom_ps, each edge's figures, and inner nodes and device currents at 0, 5, 10 and 20 ns |
 | dc | load sweep, VIN sweep at 100 mA, operating points | load_reg_uv_per_ma, line_reg_mv_per_v, iq_noload_ua, vout_error_pct |
 | psrr | AC from VIN at 100 mA | psrr_1k_db, psrr_100k_db |
 | ea | ldo_ea alone, open loop | gain_db |
@@ -122,7 +124,7 @@ The hand budget of the straps is 16% under the extracted figure; the pass curren
 |---|---|
 | papril/tech | layers and rules, KLayout template builder, laygo2 grids and vias, GDS converter |
 | papril/primitives | one module per primitive |
-| papril/ldo | hand sizing, budgets, netlist generator |
+| papril/ldo | hand sizing, budgets, booster rest table, netlist generator |
 | papril/measure | figures of the benches' waveforms |
 | benches | ngspice decks run by signoff |
 | views | committed netlist of the LDO (generated) |
