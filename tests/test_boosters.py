@@ -43,12 +43,15 @@ def test_sigma_of_mixed_kinds_fails(design):
 
 def test_offset_sources_turn_each_booster_on(design):
     text = boosters.offset_text(design, 4.5)
-    for small, large in boosters.PAIRS:
+    senses = {small: sense for small, _, sense in boosters.PAIRS}
+    # M1R fires when it carries more, M1S when it carries less
+    assert (senses["M1R"], senses["M1S"]) == (-1, 1)
+    for small, large, sense in boosters.PAIRS:
         part = design.part(small)
         found = re.search(rf"(?m)^VOS{small} (\S+) (\S+) (\S+)$", text)
         assert found and found[2] == part.g
         assert re.search(rf"(?m)^X{small} \S+ {found[1]} ", text)
-        expected = 4.5 * boosters.sigma(design, small, large) * (-1 if part.kind == "p" else 1)
+        expected = sense * 4.5 * boosters.sigma(design, small, large)
         assert float(found[3]) == pytest.approx(expected, rel=1e-5)
 
 

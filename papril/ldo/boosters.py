@@ -12,11 +12,12 @@ ROOT = Path(__file__).resolve().parents[2]
 # threshold mismatch of the kit's HV devices, mV um, as the plan quotes the mismatch library
 A_VT = {"n": 7.0, "p": 4.5}
 
-# booster pairs: the small device, whose gate gets the offset, and the device it copies
-PAIRS = (("M1R", "M1"), ("MF1", "MLS"), ("MD3", "MD1"))
+# booster pairs: the small device, whose gate gets the offset, the device it copies, and the sense
+# of the gate shift that turns its boosters on (M1S fires when starved, the others when strong)
+PAIRS = (("M1R", "M1", -1), ("M1S", "M1", 1), ("MF1", "MLS", -1), ("MD3", "MD1", -1))
 
 # devices that must be off at rest, and the ones that rest at a designed current
-OFF_AT_REST = ("MRS", "MRL", "MRM", "MRV")
+OFF_AT_REST = ("MRS", "MRL", "MRM", "MRV", "MSP", "MSF")
 CLASS_A = ("MTB", "MF3", "MF4")
 LIMIT = 0.05
 SIGMAS = (0.0, 3.0, 4.5)
@@ -33,16 +34,16 @@ def sigma(design, small, large):
 
 def offset_text(design, multiple):
     """The generated netlist with multiple x sigma in series with the gate of each pair's small
-    device, in the sense that turns the booster on: down for PMOS, up for NMOS."""
+    device, in the sense that turns its boosters on."""
     text = netlist.text(design)
     head, found, rest = text.partition(".subckt ldo ")
     if not found:
         raise sizing.SizingError("no subcircuit ldo in the netlist")
     body, ends, tail = rest.partition(".ends ldo")
     sources = []
-    for small, large in PAIRS:
+    for small, large, sense in PAIRS:
         part = design.part(small)
-        volts = multiple * sigma(design, small, large) * (-1 if part.kind == "p" else 1)
+        volts = sense * multiple * sigma(design, small, large)
         node = f"{part.g}_{small.lower()}"
         pattern = rf"(?m)^(X{small} \S+ ){re.escape(part.g)}( )"
         body, count = re.subn(pattern, rf"\g<1>{node}\g<2>", body)
@@ -84,7 +85,7 @@ def misses(rows):
 
 
 def report(rows, design):
-    sigmas = ", ".join(f"{small} {sigma(design, small, large) * 1e3:.2f} mV" for small, large in PAIRS)
+    sigmas = ", ".join(f"{small} {sigma(design, small, large) * 1e3:.2f} mV" for small, large, _ in PAIRS)
     lines = [f"boosters at rest, 0 mA: gm over gm of M1, with an offset of 0, 3 and 4.5 sigma on each "
              f"pair's small gate ({sigmas}); off-at-rest devices must stay under {LIMIT:.0%}",
              f"{'corner':8s} {'sigma':>5s} {'gm1 uS':>7s} " + " ".join(f"{name:>7s}" for name in (*OFF_AT_REST, *CLASS_A))]

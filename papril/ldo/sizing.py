@@ -655,6 +655,15 @@ def ldo_cell(pass_array):
         Mos("MRP", "p", "rp", "rp", "VIN", "VIN", 4000, 1000, 1, 0.0),
         Mos("MRV", "p", "va", "rp", "VIN", "VIN", 96000, 1000, 24, 0.0),
 
+        # droop detector: one finger of M1 against a 1.25 uA sink. At rest M1S holds sd a few tens
+        # of mV under VSENSE; once a droop starves M1 under about 10 uA, sd falls, MSP lifts vb so
+        # that MTB pulls va down while the output climbs back, and MSF lifts vfb so that the error
+        # amplifier winds up less. Both are off at rest.
+        Mos("M1S", "p", "sd", "vea", "VSENSE", "VSENSE", 10000, 500, 1),
+        source("MSK", "n", "sd", 1.25e-6),
+        Mos("MSP", "p", "vb", "sd", "VSENSE", "VSENSE", 500, 10000, 1),
+        Mos("MSF", "p", "vfb", "sd", "VSENSE", "VSENSE", 500, 20000, 1),
+
         # dynamic pole-zero: Mz gated from a replica of the pass device
         Mos("MR", "p", "vzg", "vpg", "VIN", "VIN", REPLICA, power_array.L),
         Mos("MZD", "n", "vzg", "vzg", "VSS", "VSS", 4000, 1000),
