@@ -2,6 +2,10 @@ LDO DC: load and line regulation, no-load current and output error
 VIN VIN 0 {vdd}
 VREF VREF 0 1.25
 XDUT VIN VOUT VOUT VREF 0 ldo
+* Without a guess, the operating point of one mismatch sample (seed 12 at tt) lands on a solution
+* with VOUT at -3.2 V and 2.7 A through the drain junctions on VOUT. The start-up benches judge the
+* real power-up, so the op starts from the regulated output here.
+.nodeset v(VOUT)=2.5
 * load current set by VSET, falling to zero as VOUT nears ground
 VSET set 0 0
 BLOAD VOUT 0 I=v(set)*tanh(v(VOUT)/0.1)
