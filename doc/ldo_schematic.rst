@@ -4,8 +4,9 @@ LDO on the schematic
 The LDO exists so far as a schematic. papril/ldo/sizing.py sizes every part and
 papril/ldo/netlist.py writes views/ldo.spice from it. This page describes the circuit, where it
 sits at its corners, and what the six benches give on it. Every figure below comes from
-``signoff run signoff/ldo.toml`` at commit 21f78c0 (2026-12-23), schematic netlist, or from
-``python -m papril.ldo.sizing`` at the same commit where a budget is quoted.
+``signoff run signoff/ldo.toml`` on the schematic netlist at commit 48ea579 with the dc bench of
+the commit after it (2026-12-23), or from ``python -m papril.ldo.sizing`` at the same commit where a
+budget is quoted.
 
 Circuit
 -------
@@ -107,32 +108,33 @@ the whole LDO:
      - va, 100 mA
      - vea, 100 mA
    * - tt
-     - 2.762
-     - 1.971
-     - 1.775
+     - 2.753
+     - 1.961
+     - 1.818
      - 1.910
-     - 0.857
-     - 1.785
+     - 0.856
+     - 1.826
    * - ss_hot
-     - 2.554
-     - 1.799
-     - 1.834
+     - 2.542
+     - 1.787
+     - 1.885
      - 1.427
      - 0.308
-     - 1.848
+     - 1.897
    * - ff_cold
-     - 3.040
-     - 2.261
-     - 1.768
+     - 3.033
+     - 2.253
+     - 1.806
      - 2.316
-     - 1.317
-     - 1.777
+     - 1.316
+     - 1.814
 
-The hand budgets of the sizing give M1 0.119 V of margin at ff_cold, 0 mA, and MT 0.121 V at
+The hand budgets of the sizing give M1 0.141 V of margin at ff_cold, 0 mA, and MT 0.121 V at
 ss_hot, 100 mA, with the pass device's strap budget included. At ff, 125 C, 3.6 V and 0 mA, a
-crossing outside the CI corners, vpg reaches 3.27 V and va 2.62 V, above VSENSE, so the output
-rises out of regulation. The sizing prints this as a miss, and it stays on signoff/pending with
-the crossings.
+crossing outside the CI corners, vpg reaches 3.27 V and va 2.61 V, above VSENSE. Without the
+overshoot detector the output would rise out of regulation there; with it, the detector fires and
+its sink holds the output at 740 uA of no-load current. The sizing prints the headroom as a miss,
+and it stays on signoff/pending with the crossings.
 
 Results
 -------
@@ -149,57 +151,57 @@ Results
      - on the schematic
    * - phase margin, worst of 0, 1, 10, 100 mA (deg)
      - at least 45
-     - 47.7
-     - 46.2
-     - 45.9
+     - 47.5
+     - 50.4
+     - 45.8
      - met
    * - peak deviation (mV)
      - at most 150
-     - 823
-     - 1096
-     - 637
+     - 307
+     - 414
+     - 246
      - missed
    * - recovery (us)
      - at most 1
-     - 3.37
-     - 4.3, never settles
-     - 2.20
-     - missed
+     - 0.23
+     - 0.47
+     - 0.17
+     - met
    * - load regulation (uV/mA)
      - at most 50
-     - 0.016
-     - 0.024
-     - 0.015
+     - 0.014
+     - 0.022
+     - 0.013
      - met
    * - PSRR at 1 kHz, 100 mA (dB)
      - at most -40
      - -75.5
-     - -71.6
+     - -74.6
      - -69.1
      - met
    * - no-load current (uA)
      - at most 500
-     - 388
-     - 342
-     - 440
+     - 429
+     - 378
+     - 487
      - met
    * - start-up (us)
      - at most 50
-     - 13.6
-     - 20.1
-     - 10.8
+     - 11.7
+     - 15.9
+     - 11.2
      - met
    * - line regulation (mV/V), stretch
      - at most 3
      - 0.197
-     - 0.186
-     - 0.204
+     - 0.187
+     - 0.205
      - met
    * - PSRR at 100 kHz (dB), stretch
      - at most -20
-     - -21.5
-     - -14.6
-     - -25.7
+     - -20.6
+     - -12.7
+     - -25.4
      - missed
    * - EA gain (dB), stretch
      - at least 60
@@ -215,15 +217,15 @@ Results
      - met
    * - FOM (ps), stretch
      - at most 1
-     - 13.7
-     - 19.1
-     - 11.1
+     - 5.4
+     - 7.5
+     - 4.5
      - missed
    * - gain margin, worst (dB), stretch
      - at least 10
-     - -56.4
-     - -42.5
-     - -46.8
+     - 28.0
+     - 35.6
+     - -68.8
      - missed
 
 Phase margin, unity-gain frequency and gain margin of each load:
@@ -238,20 +240,20 @@ Phase margin, unity-gain frequency and gain margin of each load:
      - 10 mA
      - 100 mA
    * - tt
-     - 48.4, 3.1 MHz, -25.5
-     - 58.9, 12.2 MHz, -38.5
-     - 47.7, 30.9 MHz, -56.4
-     - 58.5, 69.2 MHz, 51.4
+     - 53.0, 3.3 MHz, 52.7
+     - 60.7, 12.5 MHz, 46.3
+     - 47.5, 31.3 MHz, 38.8
+     - 56.5, 70.0 MHz, 28.0
    * - ss_hot
-     - 46.2, 2.1 MHz, -25.4
-     - 61.6, 9.5 MHz, -42.5
-     - 50.5, 25.2 MHz, 71.2
-     - 129.8, 20.7 MHz, 50.7
+     - 51.8, 2.2 MHz, 56.6
+     - 63.5, 9.7 MHz, 50.9
+     - 50.4, 25.3 MHz, 42.5
+     - 129.4, 21.2 MHz, 35.6
    * - ff_cold
-     - 49.4, 4.5 MHz, -27.1
-     - 56.0, 14.6 MHz, -37.0
-     - 45.9, 35.6 MHz, -46.8
-     - 50.0, 86.1 MHz, 50.0
+     - 53.7, 4.7 MHz, 48.9
+     - 57.7, 15.0 MHz, -68.8
+     - 45.8, 36.1 MHz, -53.6
+     - 47.6, 87.6 MHz, 25.6
 
 Each edge of the step bench:
 
@@ -265,64 +267,49 @@ Each edge of the step bench:
      - falling: overshoot, ring-back (mV)
      - falling: recovery (us)
    * - tt
-     - 823, 141
-     - 3.37
-     - 494, 253
-     - 3.09
+     - 307, 12
+     - 0.23
+     - 124, 10
+     - 0.16
    * - ss_hot
-     - 1096, 155
-     - 4.3, never settles
-     - 499, 310
-     - 3.29
+     - 414, 11
+     - 0.47
+     - 167, 6
+     - 0.29
    * - ff_cold
-     - 637, 113
-     - 2.20
-     - 377, 129
-     - 2.07
+     - 246, 15
+     - 0.17
+     - 94, 17
+     - 0.15
 
 What the numbers mean
 ---------------------
 
 The DC rows are met with a wide margin. The loop gain is so high that the load regulation is
 three orders under the limit, and the bench lists that figure as printed, since signoff would
-otherwise take it for a wrong unit. The no-load current is 440 uA at ff_cold, where the
-resistors are low and every mirror runs about 10% high; the hand sum of the sizing gives 423 uA.
+otherwise take it for a wrong unit. The no-load current is 487 uA at ff_cold, where the
+resistors are low and every mirror runs about 10% high; the hand sum of the sizing gives 453 uA.
 
-The phase margin holds at every load and corner, with 0.9 degree to spare at ff_cold, 10 mA.
-Because Cc ties va to VSENSE above a few hundred kHz, the high-frequency loop gain is MP's gm over
-the 200 pF, so the crossover climbs with load from 2 MHz at 0 mA to 86 MHz at 100 mA. Sweeps of
-MRD's width showed the margin at the middle loads following the pole at vpg, which MRD lifts with
-load. More MRD buys phase margin at 10 mA and costs MT's headroom at full load, and 20 um keeps
-both, just. A smaller Rc (110 Ohm) added about 0.9 degree there. Extraction will add capacitance
-on vpg and va, so this margin is unlikely to survive the layout as it stands.
+The phase margin holds at every load and corner, with 0.8 degree to spare at ff_cold, 10 mA.
+Sweeps of MRD's width showed the margin at the middle loads following the pole at vpg, which MRD
+lifts with load. More MRD buys phase margin at 10 mA and costs MT's headroom at full load, and
+20 um keeps both, just. Extraction will add capacitance on vpg and va, and about 1.9 degrees go
+per pF on va, so this margin is unlikely to survive the layout as it stands.
 
-The gain margin misses at 0 and 1 mA, and at 10 mA except at ss_hot. The error amplifier and M1's
-source both sense VSENSE, so the loop gain seen by the probe changes hands from the amplifier to
-the fast loop at a few hundred kHz. Its phase there turns up through +180 degrees while ``|T|`` is
-still 25 to 56 dB above unity. The locus crosses the negative real axis left of -1 in the counter-
-clockwise sense. The closed loop is stable, since the step runs ring and settle rather than
-oscillate, so the return ratio must carry a right-half-plane pole that this crossing balances. The
+The gain margin misses at ff_cold, 1 and 10 mA. The error amplifier and M1's source both sense
+VSENSE, so the loop gain seen by the probe changes hands from the amplifier to the fast loop at a
+few hundred kHz. Its phase there can turn through +180 degrees while ``|T|`` is still far above
+unity, and the locus then crosses the negative real axis left of -1 in the counter-clockwise
+sense. The closed loop is stable, since the step runs ring and settle rather than oscillate, so
+the return ratio must carry a right-half-plane pole that this crossing balances. The
 specification's gain margin counts every such crossing, so the row stays missed. The phase margin
 is read as the angle between T and -1 at each unity-gain crossing, with the phase wrapped into
 (-180, 180].
 
-The load step misses by a factor of 4 to 7, and the recovery by 2 to 4. On the rising edge va must
-fall 1.1 V at tt and 1.5 V at ss_hot. The 57 pF of Cc at ss_hot couples va to VSENSE, so until the
-tail can move va, the output has to fall with it. MT and MTB give 50 to 70 uA at 150 mV of droop
-against the 1.2 to 2.2 mA that Cc x 40 mV/ns asks for, and the hand budget of the rising edge
-misses at every corner. The step bench shows the same: 20 ns into the edge va has fallen 0.45 to
-0.7 V and vpg 0.35 to 0.45 V, and the output falls 0.6 to 1.1 V. The error amplifier integrates
-that droop, and the output then rings back 110 to 155 mV high and returns with the amplifier's
-time constant. At ss_hot va falls to 60 mV 2.6 us after the edge starts, MT leaves saturation, and
-the output is still 3% high when the trace ends. On the falling edge vpg goes to VIN and MP turns
-off. The output rises 370 to 500 mV, and the fixed sinks of 108 uA at ss_hot (MT, the divider and
-the bleed) bring it down at 0.5 V/us. The loop then catches it 130 to 310 mV low. The hand budget
-puts 105 mV on this edge at ss_hot with MLSP and MRD as the pull-up. The step bench shows nearly
-five times that, because va and vpg only start back once the output has risen, which the budget
-does not model.
-
-The FOM follows the peak deviation. The PSRR at 100 kHz misses at ss_hot, where MP runs in its
-triode region at 100 mA; the cause has not been traced further.
+The load step still misses by a factor of 1.6 to 2.8, on the rising edge, and the recovery is met.
+Load step on the schematic explains what sets each edge and what the four attempts gave. The FOM
+follows the peak deviation. The PSRR at 100 kHz misses at ss_hot, where MP runs in its triode
+region at 100 mA and MCG sits just inside triode; the cause has not been traced further.
 
 Hand budgets against the benches
 --------------------------------
@@ -339,19 +326,20 @@ no-load current within 10%. The budgets that miss:
      - figure
      - against
    * - M1 headroom, ff 125 C 3.6 V 0 mA
-     - -0.327 V
+     - -0.284 V
      - at least 0.100 V
    * - lowest vpg at ss_hot, pass current
      - 98.2 mA
      - at least 100 mA
    * - rising edge, va pull-down at ss_hot
-     - 50 uA available
-     - 2.2 mA needed
+     - 92 uA available
+     - 2.0 mA needed
    * - falling edge, vpg pull-up slope of the last 10 ns at ss_hot
      - 151 uA available
-     - 296 uA needed
+     - 291 uA needed
 
 The lowest-vpg budget sets va at MT's VDS,sat plus 100 mV and asks the pass device for 100 mA at
 VSD = 0.45 V with its straps. It misses by 2% at ss_hot. The bench, at VSD = 0.5 V and without
-straps on the schematic, keeps MT 150 mV inside saturation there. The rows that these misses
-bear on stay on signoff/pending.
+straps on the schematic, keeps MT 150 mV inside saturation there. The step budgets leave out the
+buffered Miller share, the two detectors and VSENSE's coupling through Cc, so they say little about
+the kept design's edges. The rows that these misses bear on stay on signoff/pending.

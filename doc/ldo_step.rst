@@ -5,7 +5,7 @@ A load step of 0 to 100 mA in 100 ns with 200 pF on the output must leave VOUT w
 its DC value and bring it back within 1% in 1 us, while the phase margin stays at 45 degrees or
 more at 0, 1, 10 and 100 mA. The LDO of ldo_schematic.rst missed both step rows by a factor of 3
 to 7. This page explains what set each edge there, how the hand budgets and the closed form
-compare with the step bench, and what three attempts to close the gap gave. The third is the
+compare with the step bench, and what four attempts to close the gap gave. The fourth is the
 design we keep.
 
 The step bench
@@ -278,7 +278,7 @@ Attempts
 Each attempt is a change of papril/ldo/sizing.py, and the netlist is generated from it. Every
 figure below comes from ``signoff sim signoff/ldo.toml step loop dc --schematic`` (with ``psrr``
 from attempt 2 on) at the commit named, all on 2026-12-23. Attempt 1 stays on the branch
-attempt-1; attempts 2 and 3 are on main.
+attempt-1; attempts 2 to 4 are on main.
 
 .. list-table::
    :header-rows: 1
@@ -321,6 +321,13 @@ attempt-1; attempts 2 and 3 are on main.
        copy of 3/8 of MT and 8/20 of MTB
      - 45.9 deg, ff_cold 10 mA
      - 486 uA, ff_cold
+   * - 4
+     - 48ea579, 09:22
+     - attempt 3 with a droop detector: M1S, one finger of M1, against a 1.25 uA sink, driving
+       MSP (0.5 / 10 um) into MTB's gate vb and MSF (0.5 / 20 um) into the divider's midpoint
+       vfb, both off at rest
+     - 45.8 deg, ff_cold 10 mA
+     - 487 uA, ff_cold
 
 .. list-table:: Step figures of each attempt
    :header-rows: 1
@@ -357,22 +364,40 @@ with the small gate of each booster pair (M1R, MF1 and MD3) gives 53.3, 51.7 and
 0 mA and 60.6, 63.4 and 57.6 at 1 mA (tt, ss_hot, ff_cold), against 52.8, 51.6, 53.6, 60.8, 63.5
 and 57.8 without the offset. tests/test_boosters.py holds both as gates.
 
-The kept design is attempt 3 with the trip on the tail, in views/ldo.spice.
+Attempt 4 takes on the rising edge's recovery, which in attempt 3 missed only because the error
+amplifier rings back. During the droop M1 is off and the amplifier winds vea up by 40 to 50 mV.
+As the output climbs back, the CCDB sees VOUT rising and cuts MTB to about half, so M1 comes back
+starved (7 of 27 uA at tt 500 ns after the edge), and the windup then shows as a ring-back of 33 to
+56 mV once MTB recovers, over the 25 mV band. A slower amplifier only trades the ring-back for a
+slower approach from below, and more fixed tail costs about 0.1 degree per uA at ff_cold, 10 mA.
+M1S, one finger of M1, sees the same starvation. At rest it carries 2.2 to 2.9 times its 1.25 uA
+sink and sits in triode with sd 21 to 28 mV under VSENSE. Once M1 falls under about 10 uA, sd
+drops and turns on MSP, which lifts vb so that MTB pulls va down by 25 to 40 uA while the output
+climbs back, and MSF, which puts about 1 uA into vfb, so the amplifier sees less of the droop and
+winds up a third as much. The ring-back falls to 11 to 15 mV and the rising recovery to 0.23,
+0.47 and 0.17 us, which meets the row at all three corners. The off-at-rest devices stay at 0.00%
+of M1's gm with 4.5 sigma on M1S's gate in the booster table. The same change by resizing alone
+(fixed tail 15 uA, the amplifier's tail 10 uA, Cp 55 units) met the row too in a scratch run,
+but at ss_hot with 0.96 us and 23.9 mV, 45.1 degrees at ff_cold 10 mA, 3 to 5 dB less PSRR at
+100 kHz and a slower start-up, so we took the detector.
+
+The kept design is attempt 4, in views/ldo.spice. Its recovery row is met on the schematic and
+holds in CI from now on.
 
 What limits the kept design
 ---------------------------
 
-The rising edge now dips about 300 mV at tt 15 ns into the edge, and then sits 250 to 290 mV low
+In the step run of 629630e (attempt 4 leaves the first 100 ns as they were), the rising edge
+dips about 300 mV at tt 15 ns into the edge, and then sits 250 to 290 mV low
 for the rest of the ramp. The first dip is the delay of the fast loop: at 10 ns MP carries 2.7 mA
 against 10 mA of load, while MCG has only just started to pull va (0.45 mA at 10 ns). The plateau
 is the droop that keeps the CCDB and MCG pulling va down through the direct Cc at the rate the ramp
 needs, about 8 mV/ns on 47 pF. Both halves would have to shrink by half for 150 mV, and each is
-tied to the phase margin at ff_cold, 10 mA (45.9 degrees): a larger Rc or a stronger CCDB moves
-it under 45. The rising edge's recovery misses at tt and ss_hot because the error amplifier
-integrates the droop. vea rises about 70 mV at tt, and the output rings back 33 mV high at about
-1.2 us, above the 1% band (25 mV). At ff_cold the ring-back is 24 mV and the recovery 0.25 us.
+tied to the phase margin at ff_cold, 10 mA (45.8 degrees): a larger Rc or a stronger CCDB moves
+it under 45. With the droop detector the ring-back stays at 11 to 15 mV, so the rising
+recovery is set by the climb back from the plateau, 0.47 us at ss_hot.
 
-The falling edge is held by the detector's delay. It trips once the output is about 40 mV high,
+The falling edge is held by the overshoot detector's delay. It trips once the output is about 40 mV high,
 and rd then needs about 20 ns to lift the sink's gate. At ss_hot va must still travel 1.5 V, and
 MLS keeps sinking 0.4 to 0.6 mA early in the edge, so the overshoot is 164 mV there.
 
