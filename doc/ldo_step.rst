@@ -397,6 +397,15 @@ tied to the phase margin at ff_cold, 10 mA (45.8 degrees): a larger Rc or a stro
 it under 45. With the droop detector the ring-back stays at 11 to 15 mV, so the rising
 recovery is set by the climb back from the plateau, 0.47 us at ss_hot.
 
+The first dip is also where MLS costs most. At tt 10 ns into the edge va has fallen 330 mV but
+vpg only 150 mV, because MLS's VSG grows by about 180 mV as its current rises from 113 to 374 uA.
+Scratch runs of signoff sim on 2026-12-23 with MLS twice as wide (144 um) gave 282, 395 and 225 mV
+and 2.7 degrees more at ff_cold, 10 mA, and three times as wide 271, 387 and 215 mV. A wider MLS
+also lifts va at light load, by 64 mV at ff_cold, 0 mA for twice the width, which takes M1's
+margin there under the 100 mV that the plan asks for. This is the level-shift window of the plan's
+finding 5 again, so we kept MLS at 72 um. A stronger MSP in the droop detector did not move the
+dip either (307, 411 and 246 mV for four times the width) and only added ring-back.
+
 The falling edge is held by the overshoot detector's delay. It trips once the output is about 40 mV high,
 and rd then needs about 20 ns to lift the sink's gate. At ss_hot va must still travel 1.5 V, and
 MLS keeps sinking 0.4 to 0.6 mA early in the edge, so the overshoot is 164 mV there.
