@@ -404,7 +404,7 @@ and 2.7 degrees more at ff_cold, 10 mA, and three times as wide 271, 387 and 215
 also lifts va at light load, by 64 mV at ff_cold, 0 mA for twice the width, which takes M1's
 margin there under the 100 mV that the plan asks for. This is the level-shift window of the plan's
 finding 5 again, so we kept MLS at 72 um. A stronger MSP in the droop detector did not move the
-dip either (307, 411 and 246 mV for four times the width) and only added ring-back.
+dip either (307, 411 and 246 mV with 40 to 160 times its W/L) and only added ring-back.
 
 The falling edge is held by the overshoot detector's delay. It trips once the output is about 40 mV high,
 and rd then needs about 20 ns to lift the sink's gate. At ss_hot va must still travel 1.5 V, and
