@@ -332,7 +332,8 @@ hold for the kept design as well, except where the last column says otherwise.
      - serious
      - Give M1 its headroom at light load (finding 5); keep MRV from lifting va above VSENSE.
      - None yet. The boosters' rest gm at tt and ff, 125 C, 3.6 V is over 10 times gm1 in a
-       scratch run of the offset table at 629630e (papril:crossings).
+       scratch run of the offset table at 629630e. The review of attempt 4 found the no-load
+       current at ff, 3.6 V at 745 uA at 125 C and 570 uA at 85 C (papril:crossings).
    * - 28
      - ss_hot, 100 to 0 mA. The overshoot is 164 mV, over the row. The sink starts 14 to 16 ns
        after M1 passes the trip, because rd carries 94 um2 of gate and is charged by a few uA, and
@@ -360,4 +361,31 @@ hold for the kept design as well, except where the last column says otherwise.
      - minor
      - The output-referred trip of finding 29.
      - None: no row covers line transients.
+
+Review of attempt 4
+-------------------
+
+Attempt 4 (the droop detector M1S against a 1.25 uA sink, with MSP into vb and MSF into vfb) was
+reviewed by a third reviewer on the netlist of 48ea579, with 25 ngspice runs. The rest margin of
+the detector is 13 sigma or more at every corner, supply and temperature run (ss, -40 C, 3.0 V,
+100 mA is the smallest), no latch was found (sd stays low only in dropout), and small load steps,
+line steps and start-up fire it once or not at all. One minor finding holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 32
+     - Load ramps slower than the benches' 100 ns: 0 to 100 mA in 1 and 3 us at ss_hot and in
+       1 us at ff_cold. M1 stays starved for the whole ramp, the detector parks in its linear
+       range, and MSF's current into vfb holds the output 27 to 35 mV low (about 1.2%) until the
+       ramp ends. Without the detector the same ramps leave the band for longer (4.4 and 6.2 us).
+     - minor
+     - A smaller MSF against MSP, rechecked on the 100 ns step at three corners.
+     - None yet: no bench ramps the load slowly (papril:case:slow_ramp).
 
