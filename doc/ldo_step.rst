@@ -384,6 +384,14 @@ but at ss_hot with 0.96 us and 23.9 mV, 45.1 degrees at ff_cold 10 mA, 3 to 5 dB
 The kept design is attempt 4, in views/ldo.spice. Its recovery row is met on the schematic and
 holds in CI from now on.
 
+Attempts 2 to 4 add parts, so each was reviewed by someone with no part in it, working from the
+requirements and the plan. Their findings are 21 to 32 of Design review of the LDO plan. Those
+that still hold for the kept design are the slow return of cy after a VIN ramp or an earlier edge,
+which costs the buffered share its gain on a later edge (findings 21 and 22), the overshoot
+detector firing at rest where M1 runs out of headroom at hot, 3.6 V and light load (27), the sink's
+delay and hunting at ss_hot (28), sink pulses during start-up (29), and a standing error of about
+1% during load ramps of 1 to 3 us (32). Each stays on signoff/pending.
+
 What limits the kept design
 ---------------------------
 
