@@ -101,9 +101,12 @@ def test_report_marks_a_miss(design):
     assert text.count("MISS") == 1
 
 
-def test_garbled_op_output_fails():
+@pytest.mark.parametrize("printed", ["", "garbled = 1\n", "{gm1} = garbled\n", "{gm1} = 0\n"])
+def test_missing_garbled_or_dead_op_fails(design, tmp_path, monkeypatch, printed):
+    gm1 = "@n.xdut.xm1.nsg13_hv_pmos[gm]"
+    monkeypatch.setattr(sizing, "run_ngspice", lambda text, rundir, tag, kit=sizing.KIT: printed.format(gm1=gm1))
     with pytest.raises(sizing.SizingError):
-        sizing.parse_values("@n.xdut.xm1.nsg13_hv_pmos[gm] = garbled\n", ["@n.xdut.xm1.nsg13_hv_pmos[gm]"])
+        boosters.rest_gm(design, tmp_path)
 
 
 # the design

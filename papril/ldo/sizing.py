@@ -737,10 +737,11 @@ def main(argv=None):
                     sizing.chosen.source_ohms, sizing.chosen.drain_ohms))
             print()
             print(budgets.report(rows))
+            parts = design(sizing.array)
             with tempfile.TemporaryDirectory(prefix="boosters_", dir=RUNS) as scratch:
-                rest = boosters.rest_gm(design(sizing.array), args.rundir or scratch)
+                rest = boosters.rest_gm(parts, args.rundir or scratch)
             print()
-            print(boosters.report(rest, design(sizing.array)))
+            print(boosters.report(rest, parts))
     except SizingError as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 2
