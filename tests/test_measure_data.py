@@ -35,7 +35,7 @@ NOMINAL = {
              "rise_recovery_us": 0.5 * (75 - 24.95) / 75 + 0.1, "fall_recovery_us": 0.5 * (55 - 25) / 55 + 0.1,
              "rise_settled": 1, "fall_settled": 1, "peak_dev_mv": 80,
              "rise_i_vtail_at_5ns": 11e-6, "fall_i_vtail_at_20ns": 10e-6,
-             "fom_ps": 200e-12 * 0.080 * 0.5e-3 / 0.1 ** 2 * 1e12},
+             "iq_full_ua": 500, "fom_ps": 200e-12 * 0.080 * 0.5e-3 / 0.1 ** 2 * 1e12},
     "dc": {"load_reg_uv_per_ma": 15, "line_reg_mv_per_v": 2, "iq_noload_ua": 300, "vout_error_pct": 0.04},
     "psrr": {"psrr_1k_db": -60, "psrr_100k_db": -20},
     "ea": {"gain_db": 80 - 10 * np.log10(1 + 0.01 ** 2)},

@@ -220,6 +220,7 @@ def test_figure_of_merit_by_hand(tmp_path, capsys, options, expected_ps):
     code, printed, err = run(tmp_path, capsys, *options)
     assert code == 0, err
     assert printed["peak_dev_mv"] == pytest.approx(100.4, abs=1e-6)
+    assert printed["iq_full_ua"] == pytest.approx(882, rel=1e-6)
     assert printed["fom_ps"] == pytest.approx(expected_ps, rel=1e-5)
 
 

@@ -146,12 +146,14 @@ def positive(text):
     return value
 
 
-def parser(module, doc, *details):
-    """Options common to every measurement; details are docstrings shown after the options."""
+def parser(module, doc, *details, folder=True):
+    """Options common to every measurement; details are docstrings shown after the options.
+    A calculation from given numbers alone (folder=False) has no run folder."""
     epilog = "\n\n".join(inspect.cleandoc(text) for text in details)
     parser = argparse.ArgumentParser(prog=f"python -m {module}", description=doc, epilog=epilog,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--dir", help="run folder holding the data files (default: $SIGNOFF_DIR)")
+    if folder:
+        parser.add_argument("--dir", help="run folder holding the data files (default: $SIGNOFF_DIR)")
     return parser
 
 
@@ -174,12 +176,20 @@ def show(value):
 def run(measure, parser, argv=None):
     """Parses the options, measures in the run folder and prints `name = number` lines.
 
-    measure(folder, args) returns the figures in print order. A MeasureError or a figure that
-    is not a finite number ends the run with exit status 1 and the reason on stderr.
+    measure(folder, args) returns the figures in print order.
     """
     args = parser.parse_args(argv)
+    return report(parser, lambda: measure(folder(args.dir), args))
+
+
+def report(parser, figures_of):
+    """Prints the figures that figures_of() returns as `name = number` lines and returns 0.
+
+    A MeasureError or a figure that is not a finite number ends the run with exit status 1 and
+    the reason on stderr.
+    """
     try:
-        figures = measure(folder(args.dir), args)
+        figures = figures_of()
         for key, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{key} is {value}")

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from papril.measure import data, trace
+from papril.measure import data, fom, trace
 
 RISE = "rise.dat"
 FALL = "fall.dat"
@@ -88,7 +88,8 @@ def measure(folder, args):
 
         peak_dev_mv   the largest of the four excursions
         recovery_us   the longer recovery of the two edges
-        fom_ps        cl x peak deviation x I_Q / step^2, with I_Q = iin1 - iload1 > 0
+        iq_full_ua    I_Q = iin1 - iload1 > 0, the quiescent current at 100 mA
+        fom_ps        cl x peak deviation x I_Q / step^2 (papril.measure.fom)
     """
     point = data.read(folder / OPERATING_POINT, sweep=False)
     vout0, vout1 = point.value("vout0"), point.value("vout1")
@@ -103,7 +104,8 @@ def measure(folder, args):
     summary = {
         "peak_dev_mv": peak,
         "recovery_us": max(rise["rise_recovery_us"], fall["fall_recovery_us"]),
-        "fom_ps": args.cl * peak * 1e-3 * quiescent / args.step ** 2 * 1e12,
+        "iq_full_ua": quiescent * 1e6,
+        "fom_ps": fom.fom_ps(args.cl, peak * 1e-3, quiescent, args.step),
     }
     return {**rise, **fall, **summary}
 
