@@ -112,10 +112,8 @@ def test_nearest_efficiencies_that_miss_are_99_76_and_99_79():
     row = table()[OWN]
     nearest = []
     for sign in (-1, 1):
-        hundredths = 9978
-        while fom.holds(interval(row, f"{hundredths / 100:.2f}"), row["fom_ps"]):
-            hundredths += sign
-        nearest.append(f"{hundredths / 100:.2f}")
+        printed = [f"{(9978 + sign * hundredths) / 100:.2f}" for hundredths in range(1, 20)]
+        nearest.append(next(value for value in printed if not fom.holds(interval(row, value), row["fom_ps"])))
     assert nearest == ["99.76", "99.79"]
 
 

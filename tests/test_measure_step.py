@@ -210,6 +210,15 @@ def test_no_quiescent_current_fails(tmp_path, capsys):
 
 # figure of merit
 
+def test_output_that_never_moves_fails(tmp_path, capsys):
+    flat = pwl([(0, VOUT0), (END, VOUT0)])
+    write_case(tmp_path, flat, flat, vout1=VOUT0)
+    code, printed, err = run(tmp_path, capsys)
+    assert code != 0
+    assert printed == {}
+    assert "peak deviation is 0" in err
+
+
 # 200 pF x 100.4 mV x 0.882 mA / (0.1 A)^2 = 1.771056 ps; 100 pF and 0.4 A give 0.0553455 ps
 @pytest.mark.parametrize("options, expected_ps", [
     ((), 1.771056),

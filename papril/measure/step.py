@@ -90,6 +90,8 @@ def measure(folder, args):
         recovery_us   the longer recovery of the two edges
         iq_full_ua    I_Q = iin1 - iload1 > 0, the quiescent current at 100 mA
         fom_ps        cl x peak deviation x I_Q / step^2 (papril.measure.fom)
+
+    Fails when all four excursions read 0, since the output then never answered the step.
     """
     point = data.read(folder / OPERATING_POINT, sweep=False)
     vout0, vout1 = point.value("vout0"), point.value("vout1")
