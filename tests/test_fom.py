@@ -170,7 +170,7 @@ def test_quiescent_without_load_current_fails(imax):
         fom.quiescent(99.78, imax)
 
 
-@pytest.mark.parametrize("printed", ["abc", "", "99.78%", "9.978e1", "-99.78", " 99.78", "99,78", "99."])
+@pytest.mark.parametrize("printed", ["abc", "", "99.78%", "9.978e1", "-99.78", " 99.78", "99.78\n", "99,78", "99."])
 def test_garbled_printed_number_fails(printed):
     with pytest.raises(data.MeasureError, match="not a plain decimal"):
         fom.rounding(printed)

@@ -7,7 +7,7 @@ from decimal import Decimal
 
 from papril.measure import data
 
-PLAIN = re.compile(r"^\d+(\.\d+)?$")
+PLAIN = re.compile(r"\d+(\.\d+)?")
 
 
 def fom_ps(cl, deviation, quiescent, step):
@@ -33,7 +33,7 @@ def quiescent(efficiency_pct, imax):
 def rounding(printed):
     """The interval (low, high) that a plain decimal such as 99.78 stands for: half a unit of
     its last digit either side (99.775 to 99.785)."""
-    if not PLAIN.match(printed):
+    if not PLAIN.fullmatch(printed):
         raise data.MeasureError(f"{printed!r} is not a plain decimal number such as 99.78")
     value = Decimal(printed)
     half = Decimal(5).scaleb(value.as_tuple().exponent - 1)
