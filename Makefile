@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build test signoff views lock clean
+.PHONY: all build test signoff study views lock clean
 
 all: build signoff
 
@@ -21,6 +21,10 @@ test: build
 signoff: build
 	signoff run signoff/primitives.toml
 	signoff run signoff/ldo.toml
+
+# step runs of the netlist with the CCDB, the PFA or the boosters cut, at tt and ss_hot
+study: build
+	$(PYTHON) -m papril.ldo.study --probes -j 2
 
 # refresh the committed netlist after a change of the sizing
 views: build
