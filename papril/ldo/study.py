@@ -8,7 +8,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from papril.measure import data
+import numpy as np
+
+from papril.measure import data, step
 
 ROOT = Path(__file__).resolve().parents[2]
 STUDIES = Path(__file__).resolve().parent / "studies"
@@ -18,6 +20,8 @@ COPIES = ("design", "ccdb_off", "pfa_off", "boosters_off")
 CORNERS = ("tt", "ss_hot")
 NETLIST = "ldo.spice"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+# benches/step.sp starts each edge at 0.2 us
+EDGE_START = 0.2e-6
 
 # table columns: heading, bench, figure, scale, decimals; each edge starts settled, so its probes at 0 ns
 # are the operating point of its starting load
@@ -46,6 +50,15 @@ PROBES = (
     ("MP mA", "rise_i_mp_at_{}ns", 1e3, 2),
 )
 PROBE_TIMES_NS = (0, 5, 10, 20)
+
+# the rising edge over its whole ramp, from its trace: heading, figure, decimals
+RAMP_TIMES_NS = (20, 50, 100)
+RAMP = (
+    ("minimum at ns", "minimum_ns", 1),
+    *((f"droop {time} ns mV", f"droop_{time}ns_mv", 1) for time in RAMP_TIMES_NS),
+    ("MTB 50 ns uA", "mtb_50ns_ua", 1),
+    ("MCG 50 ns uA", "mcg_50ns_ua", 1),
+)
 
 
 class StudyError(RuntimeError):
@@ -152,14 +165,36 @@ def figures(path):
 def results(out, corner):
     """Every figure of one run folder: the step and dc outputs and the step's operating points."""
     spec = Path(out) / "spec"
-    step = figures(spec / "step" / corner / "post.log")
+    printed = figures(spec / "step" / corner / "post.log")
     dc = figures(spec / "dc" / corner / "post.log")
     try:
         point = data.read(spec / "step" / corner / "op.dat", sweep=False)
         op = {name: point.value(name) for name in ("vout0", "vout1")}
     except data.MeasureError as error:
         raise StudyError(str(error)) from None
-    return {"step": step, "dc": dc, "op": op}
+    return {"step": printed, "dc": dc, "op": op, "ramp": ramp(spec / "step" / corner / step.RISE, op["vout0"])}
+
+
+def ramp(path, start, edge_start=EDGE_START):
+    """Droop of the rising edge below start at RAMP_TIMES_NS, the time of its minimum and the
+    MTB and MCG currents 50 ns into the edge, from the bench's trace."""
+    try:
+        table = data.read(path)
+        time, vout = table.scale, table.real(step.OUTPUT)
+        currents = {name: table.real(f"i_{name}") for name in ("mtb", "mcg")}
+    except data.MeasureError as error:
+        raise StudyError(str(error)) from None
+    end = edge_start + max(RAMP_TIMES_NS) * 1e-9
+    if time[0] > edge_start or time[-1] < end:
+        raise StudyError(f"{path}: the trace does not cover {edge_start:.4g} to {end:.4g} s")
+    after = time >= edge_start
+    lowest = int(np.argmin(vout[after]))
+    found = {"minimum_ns": (time[after][lowest] - edge_start) * 1e9}
+    for delay in RAMP_TIMES_NS:
+        found[f"droop_{delay}ns_mv"] = (start - np.interp(edge_start + delay * 1e-9, time, vout)) * 1e3
+    for name, values in currents.items():
+        found[f"{name}_50ns_ua"] = np.interp(edge_start + 50e-9, time, values) * 1e6
+    return found
 
 
 def pick(found, bench, name, where):
@@ -205,6 +240,11 @@ def tables(found, copies, corners, with_probes=False):
                 for copy in copies for corner in corners
                 for (heading, _, _, digits), line in zip(PROBES, probes(found[copy, corner], f"{copy} at {corner}"))]
         text += "\n\n" + layout(headings, rows, labels=3)
+        headings = ["copy", "corner", *(heading for heading, *_ in RAMP)]
+        rows = [[copy, corner, *(number(pick(found[copy, corner], "ramp", name, f"{copy} at {corner}"), digits)
+                                 for _, name, digits in RAMP)]
+                for copy in copies for corner in corners]
+        text += "\n\n" + layout(headings, rows)
     return text
 
 
