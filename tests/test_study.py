@@ -1,18 +1,17 @@
 import numpy as np
 import pytest
 
-from papril.ldo import netlist, sizing, study
+from papril.ldo import study
 from papril.measure import data
-from papril.primitives import power_array
 
 CORNER = "tt"
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    path = tmp_path_factory.mktemp("built") / "ldo.spice"
-    path.write_text(netlist.text(sizing.design(power_array.PowerArray("parray_pass", 6))))
-    return path
+def built():
+    if not study.BUILT.is_file():
+        pytest.fail(f"{study.BUILT}: no netlist; run make build first")
+    return study.BUILT
 
 
 def instances(path):
@@ -146,20 +145,13 @@ def test_table_of_both_orders(tmp_path):
     assert lines[2].split()[2:6] == ["200.0", "20.0", "0.30", "100.0"]
 
 
-def test_missing_figure_fails(tmp_path):
+@pytest.mark.parametrize("name, reader", [("fall_undershoot_mv", study.row), ("rise_i_mtb_at_10ns", study.probes)])
+def test_missing_figure_fails(tmp_path, name, reader):
     figures = step_figures(rise=306.5, fall=123.8)
-    del figures["fall_undershoot_mv"]
+    del figures[name]
     write_run(tmp_path, figures)
-    with pytest.raises(study.StudyError, match="no fall_undershoot_mv"):
-        study.row(study.results(tmp_path, CORNER), "case")
-
-
-def test_missing_probe_fails(tmp_path):
-    figures = step_figures(rise=306.5, fall=123.8)
-    del figures["rise_i_mtb_at_10ns"]
-    write_run(tmp_path, figures)
-    with pytest.raises(study.StudyError, match="no rise_i_mtb_at_10ns"):
-        study.probes(study.results(tmp_path, CORNER), "case")
+    with pytest.raises(study.StudyError, match=f"no {name}"):
+        reader(study.results(tmp_path, CORNER), "case")
 
 
 def test_missing_run_fails(tmp_path):

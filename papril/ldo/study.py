@@ -19,25 +19,26 @@ BENCHES = ("step", "dc")
 COPIES = ("design", "ccdb_off", "pfa_off", "boosters_off")
 CORNERS = ("tt", "ss_hot")
 NETLIST = "ldo.spice"
+BUILT = ROOT / "build" / "ldo" / NETLIST
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 # benches/step.sp starts each edge at 0.2 us
 EDGE_START = 0.2e-6
 
-# table columns: heading, bench, figure, scale, decimals; each edge starts settled, so its probes at 0 ns
-# are the operating point of its starting load
+# table columns: heading, bench, figure, decimals; each edge starts settled, so its probes at
+# 0 ns are the operating point of its starting load
 COLUMNS = (
-    ("rise under mV", "step", "rise_undershoot_mv", 1, 1),
-    ("rise over mV", "step", "rise_overshoot_mv", 1, 1),
-    ("rise rec us", "step", "rise_recovery_us", 1, 2),
-    ("fall over mV", "step", "fall_overshoot_mv", 1, 1),
-    ("fall under mV", "step", "fall_undershoot_mv", 1, 1),
-    ("fall rec us", "step", "fall_recovery_us", 1, 2),
-    ("vout 0 mA V", "op", "vout0", 1, 5),
-    ("vout 100 mA V", "op", "vout1", 1, 5),
-    ("vpg 0 mA V", "step", "rise_v_xdut_vpg_at_0ns", 1, 4),
-    ("va 0 mA V", "step", "rise_v_xdut_va_at_0ns", 1, 4),
-    ("va 100 mA V", "step", "fall_v_xdut_va_at_0ns", 1, 4),
-    ("no-load uA", "dc", "iq_noload_ua", 1, 1),
+    ("rise under mV", "step", "rise_undershoot_mv", 1),
+    ("rise over mV", "step", "rise_overshoot_mv", 1),
+    ("rise rec us", "step", "rise_recovery_us", 2),
+    ("fall over mV", "step", "fall_overshoot_mv", 1),
+    ("fall under mV", "step", "fall_undershoot_mv", 1),
+    ("fall rec us", "step", "fall_recovery_us", 2),
+    ("vout 0 mA V", "op", "vout0", 5),
+    ("vout 100 mA V", "op", "vout1", 5),
+    ("vpg 0 mA V", "step", "rise_v_xdut_vpg_at_0ns", 4),
+    ("va 0 mA V", "step", "rise_v_xdut_va_at_0ns", 4),
+    ("va 100 mA V", "step", "fall_v_xdut_va_at_0ns", 4),
+    ("no-load uA", "dc", "iq_noload_ua", 1),
 )
 
 # rising-edge probes of the first 20 ns: heading, figure, scale, decimals
@@ -152,12 +153,12 @@ def figures(path):
     if not path.is_file():
         raise StudyError(f"{path}: no such file")
     values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
             continue
         match = FIGURE.match(line.strip())
         if not match or not data.NUMBER.match(match.group(2)):
-            raise StudyError(f"{path}:{number}: not a figure: {line.strip()!r}")
+            raise StudyError(f"{path}:{line_number}: not a figure: {line.strip()!r}")
         values[match.group(1)] = float(match.group(2))
     return values
 
@@ -207,7 +208,7 @@ def pick(found, bench, name, where):
 
 
 def row(found, where):
-    return [pick(found, bench, name, where) * scale for _, bench, name, scale, _ in COLUMNS]
+    return [pick(found, bench, name, where) for _, bench, name, _ in COLUMNS]
 
 
 def probes(found, where):
@@ -261,16 +262,18 @@ def study(netlist, out, copies, corners, jobs=1, simulate_runs=True):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m papril.ldo.study", description=__doc__)
-    parser.add_argument("--netlist", default=str(ROOT / "build" / "ldo" / NETLIST))
+    parser.add_argument("--netlist", default=str(BUILT))
     parser.add_argument("--out", default=str(ROOT / "build" / "study"))
     parser.add_argument("--copies", default=",".join(COPIES), help="with commas between them")
     parser.add_argument("--corners", default=",".join(CORNERS), help="with commas between them")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="signoff runs at once, each on one core")
-    parser.add_argument("--probes", action="store_true", help="also print the rising edge's first 20 ns")
+    parser.add_argument("--probes", action="store_true", help="also print the rising edge's probes and ramp")
     parser.add_argument("--table-only", action="store_true", help="read the runs already in --out")
     args = parser.parse_args(argv)
     copies = args.copies.split(",")
     corners = args.corners.split(",")
+    if args.jobs < 1:
+        parser.error("-j needs 1 or more")
     unknown = [copy for copy in copies if copy not in COPIES]
     if unknown:
         parser.error(f"unknown copy {unknown[0]}; the copies are {', '.join(COPIES)}")
