@@ -13,7 +13,7 @@ dc benches on the design and on each copy at tt and ss_hot. The copies exist onl
 product has no switch for any of them.
 
 Every figure on this page comes from ``make study`` (``python -m papril.ldo.study --probes -j 2``)
-at commit b49e50b on 2026-12-23.
+at commit 782f2a6 on 2026-12-23.
 
 The copies
 ----------
