@@ -1,5 +1,6 @@
 """One of our benches on a netlist at one corner, as signoff assembles it, for tests."""
 import re
+import tomllib
 from pathlib import Path
 
 from papril.ldo import sizing
@@ -15,8 +16,10 @@ def corner(name):
 
 def deck(bench, where):
     title, *body = (ROOT / "benches" / bench).read_text().splitlines()
+    options = tomllib.loads((ROOT / "signoff" / "ldo.toml").read_text())["spice"]["options"]
     models = [f".lib cornerMOShv.lib {where.lib}", f".lib cornerRES.lib res_{where.res}",
-              f".lib cornerCAP.lib cap_{where.res}", f".temp {where.temp}", f".param vdd={where.vin}"]
+              f".lib cornerCAP.lib cap_{where.res}", f".temp {where.temp}", f".param vdd={where.vin}",
+              f".option {options}"]
     return "\n".join([f"* {title}", *models, ".include cells.spice", *body]) + "\n"
 
 

@@ -1,9 +1,11 @@
+import dataclasses
 import re
+import subprocess
 
 import pytest
 
 from papril.ldo import netlist, sizing
-from papril.measure import dc
+from papril.measure import dc, startup_slow
 from papril.primitives import power_array
 from tests import benchrun
 
@@ -51,3 +53,32 @@ def test_step_bench_probes_devices_of_the_netlist():
         owner, _, device = path.rpartition(".")
         body = re.search(rf"(?ms)^\.subckt {cells[owner]} .*?^\.ends", text)[0]
         assert re.search(rf"(?m)^{device} ", body, re.I), path
+
+
+def run_startup_slow(folder, patch, capsys):
+    folder.mkdir()
+    (folder / "views").mkdir()
+    (folder / "views" / "ldo.spice").write_text((benchrun.ROOT / "views" / "ldo.spice").read_text())
+    patched = subprocess.run(["patch", "-p1", "--batch", "--no-backup-if-mismatch", "-i",
+                              str(benchrun.ROOT / "tests" / "cases" / patch)],
+                             cwd=folder, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    ss_cold = dataclasses.replace(sizing.CORNERS["ss_hot"], name="ss_cold", temp=-40)
+    printed = benchrun.run("startup_slow.sp", (folder / "views" / "ldo.spice").read_text(), folder / "run", ss_cold)
+    code = startup_slow.main(["--dir", str(folder / "run")])
+    out, err = capsys.readouterr()
+    assert code == 0, err
+    figures = {name: float(value) for name, sign, value in (line.partition(" = ") for line in out.splitlines()) if sign}
+    return figures["vout_error_pct"], printed["bias_ua"]
+
+
+def test_start_up_branch_alone_starts_the_bias_on_a_slow_ramp(tmp_path, capsys):
+    error, bias = run_startup_slow(tmp_path / "held", "startup_oa_held.patch", capsys)
+    assert abs(error) < 1
+    assert bias > 5
+
+
+def test_slow_start_up_bench_fails_a_bias_that_never_starts(tmp_path, capsys):
+    error, bias = run_startup_slow(tmp_path / "dead", "startup_no_branch.patch", capsys)
+    assert error < -1
+    assert bias < 0.1

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from papril.measure import data, dc, ea, loop, psrr, startup, step
+from papril.measure import data, dc, ea, loop, psrr, startup, startup_slow, step
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -26,6 +26,9 @@ MODULES = {
     "ea": (ea, {"ea.dat": "measure_ea.dat"}, [("ea.dat", "v(out)")]),
     "startup": (startup, {"startup.dat": "measure_startup.dat"},
                 [("startup.dat", "v(vout)"), ("startup.dat", "v(vin)")]),
+    "startup_slow": (startup_slow, {"startup_slow.dat": "measure_startup_slow.dat"},
+                     [("startup_slow.dat", "v(vout)"), ("startup_slow.dat", "v(vin)"),
+                      ("startup_slow.dat", "v(vref)")]),
 }
 
 # figures of the nominal cases, by hand from the case files
@@ -40,6 +43,7 @@ NOMINAL = {
     "psrr": {"psrr_1k_db": -60, "psrr_100k_db": -20},
     "ea": {"gain_db": 80 - 10 * np.log10(1 + 0.01 ** 2)},
     "startup": {"startup_us": 10 + 10 * 0.975 / 0.99, "startup_settled": 1},
+    "startup_slow": {"vout_error_pct": -0.2},
 }
 
 

@@ -61,8 +61,9 @@ def test_startup_either_side_of_50us(tmp_path, capsys, time_us):
 @pytest.mark.parametrize("vout", [
     lambda time: np.zeros_like(time),
     lambda time: np.interp(time, [0, RAMP], [0, 3.28]),
+    lambda time: np.interp(time, [0, RAMP], [0, 3.3]),
     charging(5e-6, 2e-6, final=2.45),
-], ids=["dead", "latched near VIN", "settled 2% low"])
+], ids=["dead", "latched near VIN", "stuck at VIN", "settled 2% low"])
 def test_output_that_misses_the_target_fails_the_limit(tmp_path, capsys, vout):
     write_case(tmp_path, vout)
     code, printed, err = run(tmp_path, capsys)

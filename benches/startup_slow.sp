@@ -1,0 +1,27 @@
+LDO slow start-up: VIN ramps from 0 to the corner supply in 10 ms from a bias at zero current, zero load
+VIN VIN 0 pwl(0 0 10m {vdd})
+VREF VREF 0 1.25
+XDUT VIN VOUT VOUT VREF 0 ldo
+CL VOUT 0 200p
+
+* The bias is held at zero current for the initial point. A 10 ms ramp injects too little current
+* through parasitic capacitance to start it, so only the start-up branch can; a solved operating
+* point could begin with the bias already running and hide a bias that never starts.
+.ic v(xdut.vbn)=0 v(xdut.vbp)=0 v(xdut.vr)=0 v(xdut.oa)=0 v(xdut.oat)=0 v(xdut.ibea)=0 v(xdut.su)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(vout) v(vin) v(vref) @n.xdut.xmsu1.nsg13_hv_pmos[ids] @n.xdut.xmb3.nsg13_hv_nmos[ids]
+tran 1u 10.08m 0 2u
+wrdata startup_slow.dat v(vout) v(vin) v(vref)
+
+* start-up branch and bias at rest, at the end of the trace; the device names are the
+* schematic's, so an extracted netlist needs them renamed
+let last = length(v(vout)) - 1
+let startup_branch_ua = @n.xdut.xmsu1.nsg13_hv_pmos[ids][last] * 1e6
+let bias_ua = @n.xdut.xmb3.nsg13_hv_nmos[ids][last] * 1e6
+print startup_branch_ua bias_ua
+.endc
+.end
