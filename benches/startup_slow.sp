@@ -4,9 +4,10 @@ VREF VREF 0 1.25
 XDUT VIN VOUT VOUT VREF 0 ldo
 CL VOUT 0 200p
 
-* The bias is held at zero current for the initial point. A 10 ms ramp injects too little current
-* through parasitic capacitance to start it, so only the start-up branch can; a solved operating
-* point could begin with the bias already running and hide a bias that never starts.
+* The bias nodes are held at zero current for the initial point. A 10 ms ramp injects too little
+* current through parasitic capacitance to start the bias, so the circuit must start it by itself,
+* and an operating point left to the solver could begin on a running bias and hide one that never
+* starts.
 .ic v(xdut.vbn)=0 v(xdut.vbp)=0 v(xdut.vr)=0 v(xdut.oa)=0 v(xdut.oat)=0 v(xdut.ibea)=0 v(xdut.su)=0
 
 .control
