@@ -78,9 +78,10 @@ Results on the schematic
 ------------------------
 
 The figures come from ``signoff sim signoff/ldo.toml startup_slow --schematic -j 2`` at commit
-a2a3b9c (2026-12-23), which runs both rows. The run times are those of each ngspice run, one thread
-each, two runs at a time. The same command with ``--at temp=-40`` gave the same figures at -40 C in
-6.3 to 6.6 s a run. ff_cold is already at -40 C, so the cold row repeats it.
+01d71f7 (2026-12-23), which runs both rows. The run times are those of each ngspice run, one thread
+each, two runs at a time, with other work on the machine's remaining cores. The same command with
+``--at temp=-40`` gave the same figures at -40 C in 7.4 to 8.8 s a run. ff_cold is already at
+-40 C, so the cold row repeats it.
 
 .. list-table::
    :header-rows: 1
@@ -99,41 +100,41 @@ each, two runs at a time. The same command with ``--at temp=-40`` gave the same 
      - 0.0028
      - 1.15
      - 10.1
-     - 5.6
+     - 7.1
    * - ss_hot
      - 125
      - 3.0
      - 0.0005
      - 0.66
      - 9.0
-     - 5.7
+     - 7.1
    * - ff_cold
      - -40
      - 3.6
      - 0.0059
      - 1.81
      - 11.4
-     - 6.0
+     - 6.8
    * - tt
      - -40
      - 3.3
      - 0.0030
      - 1.41
      - 10.2
-     - 6.0
+     - 7.0
    * - ss_hot
      - -40
      - 3.0
      - 0.0012
      - 1.05
      - 9.3
-     - 5.9
+     - 8.2
    * - ff_cold
      - -40
      - 3.6
      - 0.0059
      - 1.81
      - 11.4
-     - 6.1
+     - 8.6
 
-The whole command took 19 s of wall time on two cores, so both rows add well under a minute to CI.
+The whole command took 24 s of wall time on two cores, so both rows add well under a minute to CI.
