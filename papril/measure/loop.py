@@ -93,8 +93,12 @@ def margins(frequency, gain):
 
 
 def measure(folder, args):
+    return probed(folder)
+
+
+def probed(folder, voltage_name=VOLTAGE_RUN, current_name=CURRENT_RUN):
     """Loop gain from tian_v.dat (Vtian at ac 1, Itian at 0) and tian_i.dat (Vtian at 0, Itian
-    at ac 1), each with the columns frequency, v(vsense) and i(vtian), both complex, of
+    at ac 1), or the two files named, each with the columns frequency, v(vsense) and i(vtian), both complex, of
 
         Vtian vout vsense dc 0 ac 0
         Itian 0 vsense dc 0 ac 0
@@ -103,19 +107,19 @@ def measure(folder, args):
     through the source), Tv = -(1 + v1)/v1, Ti = -i2/(1 + i2) and T = (Tv*Ti - 1)/(Tv + Ti + 2),
     positive real at DC for negative feedback.
     """
-    voltage_run = data.read(folder / VOLTAGE_RUN)
-    current_run = data.read(folder / CURRENT_RUN)
+    voltage_run = data.read(folder / voltage_name)
+    current_run = data.read(folder / current_name)
     frequency = voltage_run.scale
     if len(current_run.scale) != len(frequency) or not np.allclose(current_run.scale, frequency,
                                                                      rtol=1e-6, atol=0):
-        raise data.MeasureError(f"{VOLTAGE_RUN} and {CURRENT_RUN} have different frequencies")
+        raise data.MeasureError(f"{voltage_name} and {current_name} have different frequencies")
     if frequency[0] <= 0:
-        raise data.MeasureError(f"{VOLTAGE_RUN}: frequencies must be positive")
+        raise data.MeasureError(f"{voltage_name}: frequencies must be positive")
     return margins(frequency, loop_gain(voltage_run.complex(SENSE), current_run.complex(PROBE)))
 
 
 def main(argv=None):
-    return data.run(measure, data.parser("papril.measure.loop", __doc__, measure.__doc__, margins.__doc__), argv)
+    return data.run(measure, data.parser("papril.measure.loop", __doc__, probed.__doc__, margins.__doc__), argv)
 
 
 if __name__ == "__main__":

@@ -108,8 +108,8 @@ def measure(folder, args):
     return {**rise, **fall, **summary}
 
 
-def main(argv=None):
-    parser = data.parser("papril.measure.step", __doc__, measure.__doc__, edge.__doc__)
+def options(parser):
+    """The edge, load and settling options that measure reads."""
     parser.add_argument("--edge-start", type=data.positive, default=0.2e-6, help="edge start in s (default 0.2e-6)")
     parser.add_argument("--edge", type=data.positive, default=100e-9, help="edge duration in s (default 100e-9)")
     parser.add_argument("--tail", type=data.positive, default=4e-6,
@@ -120,6 +120,11 @@ def main(argv=None):
                         help="settling band as a fraction of the final value (default 0.01)")
     parser.add_argument("--start-tolerance", type=data.positive, default=1e-3,
                         help="largest distance in V of VOUT from its start value before the edge (default 1e-3)")
+    return parser
+
+
+def main(argv=None):
+    parser = options(data.parser("papril.measure.step", __doc__, measure.__doc__, edge.__doc__))
     return data.run(measure, parser, argv)
 
 
