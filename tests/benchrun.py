@@ -13,17 +13,22 @@ def corner(name):
     return FF_HOT if name == "ff_hot" else sizing.CORNERS[name]
 
 
-def deck(bench, where):
+def deck(bench, where, params=None):
+    """The bench with the corner's models; params override the deck's own .param values, as the
+    last definition does in ngspice."""
     title, *body = (ROOT / "benches" / bench).read_text().splitlines()
     models = [f".lib cornerMOShv.lib {where.lib}", f".lib cornerRES.lib res_{where.res}",
               f".lib cornerCAP.lib cap_{where.res}", f".temp {where.temp}", f".param vdd={where.vin}"]
-    return "\n".join([f"* {title}", *models, ".include cells.spice", *body]) + "\n"
+    if body[-1].strip().lower() != ".end":
+        raise ValueError(f"{bench} does not end with .end")
+    overrides = [f".param {name}={value}" for name, value in (params or {}).items()]
+    return "\n".join([f"* {title}", *models, ".include cells.spice", *body[:-1], *overrides, ".end"]) + "\n"
 
 
-def run(bench, cells, folder, where):
+def run(bench, cells, folder, where, params=None):
     """Runs the bench in folder and returns what its log prints as name = value."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
-    output = sizing.run_ngspice(deck(bench, where), folder, Path(bench).stem)
+    output = sizing.run_ngspice(deck(bench, where, params), folder, Path(bench).stem)
     return {match[1].lower(): float(match[2]) for match in map(VALUE.match, output.splitlines()) if match}

@@ -161,13 +161,18 @@ def test_dipping_loop_reads_smallest_margin_and_highest_crossing(tmp_path, capsy
 
 # limits
 
+def two_poles(frequency, margin, ugf=1e5, first=10.0):
+    """A two-pole loop gain with its unity-gain crossing at ugf and the given phase margin."""
+    second = ugf / math.tan(math.radians(180 - margin - math.degrees(math.atan(ugf / first))))
+    dc = math.sqrt((1 + (ugf / first) ** 2) * (1 + (ugf / second) ** 2))
+    return poles(frequency, dc, first, second)
+
+
 @pytest.mark.parametrize("margin", [45.5, 44.5])
 def test_phase_margin_either_side_of_45(tmp_path, capsys, margin):
     frequency = np.logspace(0, 8, 801)
-    ugf, first = 1e5, 10.0
-    second = ugf / math.tan(math.radians(180 - margin - math.degrees(math.atan(ugf / first))))
-    dc = math.sqrt((1 + (ugf / first) ** 2) * (1 + (ugf / second) ** 2))
-    probe_files(tmp_path, frequency, poles(frequency, dc, first, second))
+    ugf = 1e5
+    probe_files(tmp_path, frequency, two_poles(frequency, margin, ugf))
     code, printed, err = run(tmp_path, capsys)
     assert code == 0, err
     assert printed["pm_deg"] == pytest.approx(margin, abs=0.05)

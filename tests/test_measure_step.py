@@ -46,11 +46,12 @@ def droop_recovery_us(final, peak, tau, band=0.01):
     return (EDGE + tau * math.log(abs(peak - final) / (band * final))) * 1e6
 
 
-def write_case(folder, rise, fall, vout0=VOUT0, vout1=VOUT1, iin1=0.1005, iload1=0.1):
+def write_case(folder, rise, fall, vout0=VOUT0, vout1=VOUT1, iin1=0.1005, iload1=0.1, **point):
+    """Both edges and op.dat, with any further operating-point values given by name."""
     for name, (time, values, *probes) in (("rise.dat", rise), ("fall.dat", fall)):
         data.write(folder / name, "time", time, {"v(vout)": values, **(probes[0] if probes else {})})
-    data.write(folder / "op.dat", "in", [3.3], {"vout0": [vout0], "vout1": [vout1], "iin1": [iin1],
-                                                "iload1": [iload1]})
+    point = {"vout0": vout0, "vout1": vout1, "iin1": iin1, "iload1": iload1, **point}
+    data.write(folder / "op.dat", "in", [3.3], {name: [value] for name, value in point.items()})
 
 
 def quiet_rise():
