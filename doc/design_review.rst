@@ -25,9 +25,13 @@ not exist yet, the last column says so.
      - Budget the step as a large-signal charge problem: integrate the kit's I-V along the ramp
        with a loop delay, against 30 pC (200 pF x 150 mV). Drop decoupling as a lever.
      - The hand sizing integrates the kit's I-V along the ramp with a 2 ns loop delay at each
-       corner (tests/test_budgets.py). The step bench measures the edges at ss_hot: 1,088 mV,
-       against a hand budget that misses at every corner; doc/ldo_schematic.rst compares the two.
-       The CCDB-off and PFA-off copies are still to come (papril:study:ccdb_pfa_off).
+       corner (tests/test_budgets.py). The step bench measures the edges at ss_hot (414 mV on
+       the kept design) against a hand budget that misses at every corner, and
+       doc/ldo_schematic.rst compares the two.
+       In the copies of Load step with the CCDB, the PFA or the boosters cut (make study at
+       782f2a6), the rising undershoot grows without the CCDB from 306.5 to 488.5 mV at tt and
+       from 413.8 to 628.8 mV at ss_hot. Without the PFA it grows by 1.2 mV, so the PFA-off half
+       does not hold (papril:case:pfa_inactive).
    * - 2
      - ss, 125 C, 3.0 V, both edges. The pass current is exponential in VSG, so VSG must move
        0.47 V in the first 10 ns of the rising edge and the last 10 ns of the falling one; a
@@ -82,7 +86,9 @@ not exist yet, the last column says so.
      - tests/test_netlist.py holds the split tail. The hand sizing prints the recovery with the
        fixed sinks at ss_hot (0.33 us after 150 mV). The step bench at ss_hot prints v(vb) and
        each edge's recovery. The overshoot detector of attempt 3 is the transient sink (falling
-       recovery 0.15 to 0.29 us). The CCDB-off copy is still to come.
+       recovery 0.15 to 0.29 us). The CCDB-off copy gives 176.3 mV of falling overshoot and
+       0.19 us of recovery at ss_hot, against 167.4 mV and 0.29 us with the CCDB (Load step with
+       the CCDB, the PFA or the boosters cut).
    * - 7
      - Phase margin at 0 and 1 mA with Mz gated from VPG. VPG is highest at light load, so Mz
        has its lowest resistance there and the zero moves the wrong way.
@@ -132,9 +138,11 @@ signoff/pending with the rule the part must keep.
        from a solved operating point.
      - serious
      - A start-up branch feeds the OTA until Rb carries current, then turns off.
-     - The bias has its start-up branch (MSU1 to MSU3), and the 10 us startup bench settles at
-       every corner. The 10 ms ramp with the bias started at zero current is still to come
-       (papril:case:bias_startup).
+     - benches/startup_slow.sp ramps VIN in 10 ms from a bias at zero current (.ic), and the
+       rows startup_slow and startup_slow_cold hold on the schematic at every corner and at
+       -40 C. In simulation the bias also starts through leakage without the branch, so
+       tests/test_benches.py runs two copies at ss, -40 C, 3.0 V with the OTA output held low:
+       the branch alone starts the bias, and without it the bench prints -59.4 % (Start-up).
    * - 11
      - The step bench ends about 1.1 us after each edge. A 40 mV error that the EA removes with
        a 3 us time constant is still 30 mV low at the end, so a recovery measured against the
@@ -151,8 +159,8 @@ signoff/pending with the rule the part must keep.
        latched at VIN (3.6 V) or dead at 0 V passes the row.
      - serious
      - Require the settled VOUT to lie within 1% of 2 x VREF, else print a failing figure.
-     - tests/test_measure_startup.py: outputs dead at 0 V, latched near VIN and settled 2% low
-       all print a failing startup time.
+     - tests/test_measure_startup.py: outputs dead at 0 V, stuck at VIN, latched near VIN and
+       settled 2% low all print a failing startup time.
    * - 13
      - A 30 mV threshold and 30 mV gate offset turn a booster on at rest. In the planning probe
        a conducting booster left about 25 degrees at light load, against 55 to 75 degrees when
@@ -161,7 +169,12 @@ signoff/pending with the rule the part must keep.
      - Run the loop bench at 0 and 1 mA, the step bench and the no-load current on the
        fixed-seed mismatch samples at all three corners, with a short subset in CI. Size the
        booster thresholds for a 3 sigma offset.
-     - None yet (papril:case:booster_mismatch): only the dc bench runs on the 30 samples.
+     - benches/mc.sp runs the loop at 0 and 1 mA, both step edges and the no-load current on
+       each sample, held by the rows mc_phase_margin, mc_peak_deviation, mc_recovery and
+       mc_quiescent_noload on 5 samples at each corner in CI. Over 30 samples at three corners
+       no booster conducted and the margin stayed at 50.9 degrees or more. Seeds 12 and 23 miss
+       the no-load current at ff_cold by 2 uA through the class-A copies of vbn, with every
+       booster off (LDO under mismatch).
 
 Review of the changed plan
 --------------------------
@@ -183,15 +196,19 @@ The changed plan was read once more, with the requirements and the kit's mismatc
      - serious
      - One sampled deck per corner and sample holds all four figures; miller_one_unit fails one
        load and corner; startup_slow and the kit's LVS get their own lines.
-     - .ci/run prints each step's time. The sampled deck is still to come
-       (papril:characterisation:mismatch30). On the schematic both faults rerun their whole row.
+     - .ci/run prints each step's time. The sampled deck mc costs 9 to 11 s a sample on one
+       thread, and CI runs 5 samples at each corner (LDO under mismatch). startup_slow runs in
+       CI at 7 to 9 s a point. On the schematic both faults still rerun their whole row, and the
+       kit's LVS has no line yet, since it needs the layout.
    * - 15
      - A 10 ms start-up ramp printing startup_us: VOUT cannot pass 2.475 V before VIN does, so a
        correct design fails the 50 us row, and a dead output printing nothing goes unjudged.
      - serious
      - A bench of its own, startup_slow, printing VOUT's error from 2 x VREF 50 us after the
        ramp, held to 1% by a project row.
-     - None yet (papril:case:bias_startup).
+     - startup_slow prints vout_error_pct 50 us after the ramp, held to 1% by the rows
+       startup_slow and startup_slow_cold. tests/test_measure_startup_slow.py has outputs stuck
+       at 0 V and at VIN, and errors just inside and outside 1% on either side.
    * - 16
      - The falling edge 4 us after the rising one reads a 25 mV error left over from the first
        edge as settled, and the overshoot 9 mV low.
@@ -207,8 +224,8 @@ The changed plan was read once more, with the requirements and the kit's mismatc
        1 mA on a copy with a +4.5 sigma source in one gate of each booster pair.
      - papril/ldo/boosters.py prints the rest gm of every booster at 0, 3 and 4.5 sigma at the
        three corners, and tests/test_boosters.py holds it under 5% and runs the loop at 0 and
-       1 mA on the 4.5 sigma copy (51.7 degrees or more). The sampled mc runs are still to come
-       (papril:case:booster_mismatch).
+       1 mA on the 4.5 sigma copy (51.7 degrees or more). The 90 mc runs of 30 samples at three
+       corners kept every off-at-rest booster off (LDO under mismatch).
 
 Review of the load-step changes
 -------------------------------
@@ -228,12 +245,18 @@ Review of the load-step changes
      - serious
      - The injector's input node at 10 to 40 mS, and the sizing computes its current from that
        impedance.
-     - Not applicable yet: the design has no injector.
+     - The buffered Miller share of attempt 2 (MCG at 1.25 uA, Cb of 80 units) is a common-gate
+       path of this kind. In a signoff sim run of the step bench at tt (e910570), MCG carries
+       26 uA at 5 ns against about 2.1 mA of Cb x dV/dt, and 503 uA at 10 ns, so it acts as a
+       booster with a threshold, as the finding says. The step bench prints MCG's current at 0,
+       5, 10 and 20 ns, but the sizing has no table of it (papril:case:injector_table).
    * - 19
      - The injector path alone crosses at 240 to 290 MHz at 100 mA with 29 to 50 degrees.
      - serious
      - The injector's gain falls with load by at least 20 dB at 100 mA.
-     - Not applicable yet: the design has no injector.
+     - For the buffered Miller share, the loop bench at 100 mA at ff_cold keeps the phase-margin
+       row. The sizing's table of its gain at 30 MHz is not built
+       (papril:case:injector_table).
    * - 20
      - The closed form S/K for the droop is the critically damped limit; undamped, the peak is
        2 S/K.

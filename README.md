@@ -18,6 +18,7 @@ export needs gdspy and drops instance transforms, so it is not used.
 |---|---|
 | `make` | builds every template, primitive, layout and netlist from source into build/, then runs signoff on them |
 | `make test` | builds, then runs the unit tests (the CI gate) |
+| `make study` | step and dc runs of netlist copies with the CCDB, the PFA or the boosters cut, at tt and ss_hot |
 | `make views` | rebuilds and copies the LDO netlist to views/ldo.spice; commit it after a change of the sizing |
 | `make lock` | copies the locked specification from ../shared/lock; commit the copy |
 | `python -m papril.ldo.sizing` | the hand sizing: the pass device, the budgets of every part at each corner, and the boosters' rest gm with 0, 3 and 4.5 sigma offsets |
@@ -75,7 +76,14 @@ parray_pass). signoff checks that the committed views/ldo.spice equals the one j
 The circuit, its operating points and the results at the three corners are in
 doc/ldo_schematic.rst. doc/ldo_step.rst explains what sets each edge of the load step and keeps
 the attempts to meet the step rows, and doc/design_review.rst the findings of every review with
-what covers them.
+what covers them. The other notes:
+
+| note | what it holds |
+|---|---|
+| doc/ldo_study.rst | the load step with the CCDB, the PFA or the boosters cut (`make study`) |
+| doc/ldo_startup.rst | the bias start-up branch and the two start-up benches |
+| doc/ldo_mismatch.rst | the 30-sample runs of mc and dc, with every failing seed |
+| doc/ldo_fom.rst | the transient figure of merit, its check against the preprint's Table 2 and our own figures |
 
 | pin | function |
 |---|---|
@@ -92,11 +100,13 @@ figures.
 | bench | what it runs | figures |
 |---|---|---|
 | loop | AC loop gain by a Tian probe between VOUT and VSENSE, 200 pF, load iload | pm_deg, gain_margin_db, ugf_hz |
-| step | 0 to 100 mA and back in 100 ns, each edge from its own operating point, 4.2 us after it | peak_dev_mv, recovery_us, fom_ps, each edge's figures, and inner nodes and device currents at 0, 5, 10 and 20 ns |
+| step | 0 to 100 mA and back in 100 ns, each edge from its own operating point, 4.2 us after it | peak_dev_mv, recovery_us, iq_full_ua, fom_ps, each edge's figures, and inner nodes and device currents at 0, 5, 10 and 20 ns |
 | dc | load sweep, VIN sweep at 100 mA, operating points | load_reg_uv_per_ma, line_reg_mv_per_v, iq_noload_ua, vout_error_pct |
 | psrr | AC from VIN at 100 mA | psrr_1k_db, psrr_100k_db |
 | ea | ldo_ea alone, open loop | gain_db |
 | startup | VIN from 0 to the corner supply in 10 us, no load | startup_us |
+| startup_slow | VIN from 0 to the corner supply in 10 ms from a bias at zero current, no load | vout_error_pct, startup_branch_ua, bias_ua |
+| mc | one mismatch sample: operating points at 0 and 100 mA, the loop at 0 and 1 mA, both step edges | pm_deg, iq_noload_ua, peak_dev_mv, recovery_us, and the loop and step figures of each load and edge |
 
 Every bench load is compliant (I x tanh(VOUT / 0.1 V)), so a copy that cannot deliver the load
 still converges and prints a failing figure.
