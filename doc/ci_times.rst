@@ -2,8 +2,9 @@ CI times
 ========
 
 Steps of ``bash .ci/run`` on a clean clone with an empty HOME, pinned to two cores
-(``taskset -c 0,1``), run of 2026-12-23 on commit 7b0f3ec ("Load step: MSP's sizes as run"),
-with other work running on the remaining cores. These replace the estimates of the
+(``taskset -c 0,1``), run of 2026-12-23 on commit b558647 ("Pending, README and the design
+review table after the FOM, the study, startup_slow and the mc runs"), with the remaining cores
+idle. These replace the estimates of the
 architecture's CI budget for the steps that exist so far.
 
 .. list-table::
@@ -15,27 +16,31 @@ architecture's CI budget for the steps that exist so far.
      - seconds
    * - install (venv from requirements.txt; no Debian package was missing)
      -
-     - 16
+     - 15
    * - build (templates, primitives, the LDO netlist)
      - 4 cells, 1 netlist
-     - 17
-   * - test (pytest, with one ``signoff extract`` of parray_pass, the budgets' ngspice runs and the
-       loop at 0 and 1 mA on the 4.5 sigma booster copy)
-     - 355 tests and one listed miss
-     - 85
+     - 19
+   * - test (pytest, with one ``signoff extract`` of parray_pass, the budgets' ngspice runs, the
+       loop at 0 and 1 mA on the 4.5 sigma booster copy, the mc bench against loop, step and dc
+       at tt, the step bench for the FOM, and the two start-up branch copies)
+     - 543 tests and two listed misses
+     - 137
    * - signoff primitives (DRC, LVS, RC extraction, bench pass_dc at ss_hot)
      - 4 cells
-     - 21
+     - 27
    * - signoff ldo on the schematic (loop at 4 loads, step, dc, psrr, ea, startup at 3 corners;
-       dc on 30 samples; faults pass_quarter and miller_one_unit)
-     - 6 benches
-     - 101
+       startup_slow at 3 corners and at -40 C; dc on 30 samples at tt; mc on 5 samples at 3
+       corners; faults pass_quarter and miller_one_unit)
+     - 8 benches
+     - 234
    * - total
      -
-     - 240
+     - 432
 
-Inside the signoff ldo step the spec check took 80 s and the two faults 21 s. ``make test``
-builds again before it tests, so the build runs twice; the test step's 85 s include that.
+Inside the signoff ldo step the spec check took 209 s and the two faults 24 s. The mc bench
+costs 9 to 11 s a sample on one thread and startup_slow 7 to 9 s a point (LDO under mismatch,
+Start-up). ``make test`` builds again before it tests, so the build runs twice; the test step's
+137 s include that.
 
 Extraction of parray_pass with parasitics = "rc" (6 rows, 480 gated fingers plus dummies;
 14,544 resistors): 18 s for ``signoff extract`` alone on two cores, in the run of the skeleton
