@@ -98,7 +98,8 @@ def measure(folder, args):
 
 def probed(folder, voltage_name=VOLTAGE_RUN, current_name=CURRENT_RUN):
     """Loop gain from tian_v.dat (Vtian at ac 1, Itian at 0) and tian_i.dat (Vtian at 0, Itian
-    at ac 1), or the two files named, each with the columns frequency, v(vsense) and i(vtian), both complex, of
+    at ac 1), or the two files named, each with the columns frequency, v(vsense) and i(vtian),
+    both complex, of
 
         Vtian vout vsense dc 0 ac 0
         Itian 0 vsense dc 0 ac 0
