@@ -4,14 +4,17 @@ import sys
 from pathlib import Path
 
 from papril.ldo import netlist, sizing
-from papril.primitives import mos, power_array
+from papril.primitives import matched, mos, power_array
 from papril.tech import export
 
 ROOT = Path(__file__).resolve().parents[1]
 
 GENERATORS = {
-    mos.Mos: (mos.layout, mos.spice),
-    power_array.PowerArray: (power_array.layout, power_array.spice),
+    mos.Mos: mos,
+    power_array.PowerArray: power_array,
+    matched.AbbaPair: matched,
+    matched.Mirror: matched,
+    matched.Cascode: matched,
 }
 
 
@@ -21,6 +24,14 @@ def primitives(pass_array):
         mos.Mos("mos_pf16", "pmosHV", w_finger=2000, l=450, fingers=16),
         power_array.PowerArray("parray_u8", rows=1),
         pass_array,
+        # the EA's input pair device (8 um / 4 um) in two fingers, and a two-row size
+        matched.AbbaPair("abba_p2", "pmosHV", w_finger=4000, l=4000, fingers=2),
+        matched.AbbaPair("abba_p8", "pmosHV", w_finger=2000, l=1000, fingers=8, rows=2),
+        # the EA's K = 3 mirror (4 um / 4 um to 12 um / 4 um) and the bias's 1:8
+        matched.Mirror("mirror_n3", "nmosHV", w_finger=2000, l=4000, ref_fingers=2, ratio=3),
+        matched.Mirror("mirror_n8", "nmosHV", w_finger=4000, l=2000, ref_fingers=2, ratio=8),
+        matched.Cascode("cascode_n2", "nmosHV", w_finger=5000, l=1000, fingers=2),
+        matched.Cascode("cascode_p8", "pmosHV", w_finger=2000, l=1000, fingers=8),
     ]
 
 
@@ -30,9 +41,10 @@ def build(outdir, ldo_out):
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     for params in primitives(pass_array):
-        make_layout, make_spice = GENERATORS[type(params)]
-        export.write_gds(make_layout(params), outdir / f"{params.name}.gds")
-        (outdir / f"{params.name}.spice").write_text(make_spice(params))
+        generator = GENERATORS[type(params)]
+        export.write_gds(generator.layout(params), outdir / f"{params.name}.gds")
+        (outdir / f"{params.name}.spice").write_text(generator.spice(params))
+        (outdir / f"{params.name}.cdl").write_text(generator.cdl(params))
         print(f"built {params.name}")
     netlist.write(ldo_out, sizing.design(pass_array))
     print(f"built {ldo_out}")

@@ -1,4 +1,6 @@
 """Helpers shared by the primitive generators."""
+from dataclasses import dataclass
+
 import numpy as np
 import laygo2
 
@@ -32,3 +34,30 @@ def rect(design, layer, xy, netname=None):
 def subckt(name, ports, lines):
     body = "\n".join(lines)
     return f".subckt {name} {' '.join(ports)}\n{body}\n.ends {name}\n"
+
+
+@dataclass(frozen=True)
+class Device:
+    """One kit MOS of a primitive's netlist; nets in the order drain, gate, source, body."""
+    name: str
+    nets: tuple
+    model: str
+    w: int
+    l: int
+    ng: int
+
+    def spice(self):
+        return f"X{self.name} {' '.join(self.nets)} {self.model} w={um(self.w)} l={um(self.l)} ng={self.ng}"
+
+    def cdl(self):
+        # the kit's KLayout LVS reads kit MOS devices as M lines only
+        return f"M{self.name} {' '.join(self.nets)} {self.model} W={um(self.w)} L={um(self.l)} ng={self.ng}"
+
+
+def netlist(name, ports, devices, form="spice"):
+    """The subcircuit of a device list, as ngspice SPICE (X lines) or as CDL (M lines)."""
+    if form == "spice":
+        return subckt(name, ports, [d.spice() for d in devices])
+    if form == "cdl":
+        return f".SUBCKT {name} {' '.join(ports)}\n" + "\n".join(d.cdl() for d in devices) + f"\n.ENDS {name}\n"
+    raise ValueError(f"unknown netlist form {form!r}")

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 import laygo2
 
-from papril.primitives.common import MODELS, TAPS, WELL_MARGIN, port, rect, subckt, um
+from papril.primitives.common import MODELS, TAPS, WELL_MARGIN, Device, netlist, port, rect
 from papril.tech import grids, templates
 from papril.tech.layers import RULES
 
@@ -27,13 +27,21 @@ class Mos:
         return self.w_finger * self.fingers
 
 
-def spice(p: Mos):
+def devices(p: Mos):
     model = MODELS[p.device]
-    lines = [f"XM1 D G S B {model} w={um(p.w)} l={um(p.l)} ng={p.fingers}"]
+    found = [Device("M1", ("D", "G", "S", "B"), model, p.w, p.l, p.fingers)]
     # dummies are tied to the source on all three terminals
     for k in range(2 * p.dummies):
-        lines.append(f"XD{k + 1} S S S B {model} w={um(p.w_finger)} l={um(p.l)} ng=1")
-    return subckt(p.name, PORTS, lines)
+        found.append(Device(f"D{k + 1}", ("S", "S", "S", "B"), model, p.w_finger, p.l, 1))
+    return found
+
+
+def spice(p: Mos):
+    return netlist(p.name, PORTS, devices(p))
+
+
+def cdl(p: Mos):
+    return netlist(p.name, PORTS, devices(p), "cdl")
 
 
 def strap_tracks(w_finger):

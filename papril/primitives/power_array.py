@@ -10,7 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 import laygo2
 
-from papril.primitives.common import WELL_MARGIN, port, rect, subckt, um
+from papril.primitives.common import WELL_MARGIN, Device, netlist, port, rect
 from papril.tech import grids, templates, vias
 
 W_FINGER = 10_000
@@ -51,11 +51,19 @@ class PowerArray:
         return self.fingers * W_FINGER
 
 
-def spice(p: PowerArray):
-    lines = [f"XM1 D G S S sg13_hv_pmos w={um(p.w)} l={um(L)} ng={p.fingers}"]
+def devices(p: PowerArray):
+    found = [Device("M1", ("D", "G", "S", "S"), "sg13_hv_pmos", p.w, L, p.fingers)]
     for k in range(2 * DUMMIES * p.rows):
-        lines.append(f"XD{k + 1} S S S S sg13_hv_pmos w={um(W_FINGER)} l={um(L)} ng=1")
-    return subckt(p.name, PORTS, lines)
+        found.append(Device(f"D{k + 1}", ("S", "S", "S", "S"), "sg13_hv_pmos", W_FINGER, L, 1))
+    return found
+
+
+def spice(p: PowerArray):
+    return netlist(p.name, PORTS, devices(p))
+
+
+def cdl(p: PowerArray):
+    return netlist(p.name, PORTS, devices(p), "cdl")
 
 
 def geometry(p: PowerArray):

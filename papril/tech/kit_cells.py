@@ -71,10 +71,15 @@ def mos_cell(layout, request):
     dummies = int(request.get("dummies", 0))
     w_finger = nm(request["w_finger"])
     length = nm(request["l"])
+    split = request.get("gates", "bar") == "split"
+    if request.get("gates", "bar") not in ("bar", "split"):
+        fail(f"{request['name']}: gates must be bar or split, not {request['gates']!r}")
     if fingers < 1 or dummies < 0:
         fail(f"{request['name']}: fingers must be 1 or more and dummies 0 or more")
-    if dummies and fingers % 2:
+    if dummies and fingers % 2 and not split:
         fail(f"{request['name']}: dummies need an even number of fingers, so that both ends are sources")
+    if split and length < CONT + 2 * CONT_POLY_ENCLOSURE:
+        fail(f"{request['name']}: a split gate needs a finger of {CONT + 2 * CONT_POLY_ENCLOSURE} nm or longer")
     if w_finger < 300 or w_finger % 10:
         fail(f"{request['name']}: a finger of {w_finger} nm is under 300 nm or off the 10 nm grid")
     gates = fingers + 2 * dummies
@@ -91,28 +96,37 @@ def mos_cell(layout, request):
             net = "S"
         else:
             net = "S" if (k - dummies) % 2 == 0 else "D"
-        stripes.append({"x": x, "net": net})
+        stripes.append({"x": x, "net": None if split else net})
 
     def gate_x(g):
         return ACTIV_END + 40 + g * pitch
 
-    # gate contacts over the active fingers, joined by a poly bar and a Metal1 bar above the diffusion
+    # gate contacts over the active fingers above the diffusion
     cont_y0 = w_finger + M1_SPACE + M1_END
     poly_y0 = cont_y0 - CONT_POLY_ENCLOSURE
     poly_y1 = cont_y0 + CONT + CONT_POLY_ENCLOSURE
     first, last = dummies, dummies + fingers - 1
     for g in range(first, last + 1):
         box(cell, layout, "GatPoly", gate_x(g), w_finger, gate_x(g) + length, poly_y1)
-    box(cell, layout, "GatPoly", gate_x(first), poly_y0, gate_x(last) + length, poly_y1)
-    bar_x0 = gate_x(first) + length / 2 - CONT / 2 - M1_END
-    bar_x1 = gate_x(last) + length / 2 + CONT / 2 + M1_END
-    for g in range(first, last + 1):
         cx = gate_x(g) + length / 2
         box(cell, layout, "Cont", cx - CONT / 2, cont_y0, cx + CONT / 2, cont_y0 + CONT)
-    gate_bar = (bar_x0, cont_y0 - M1_END, bar_x1, cont_y0 + CONT + M1_END)
-    box(cell, layout, "Metal1", *gate_bar)
+    pads = []
+    if split:
+        # one Metal1 pad a finger; the generator joins them
+        for g in range(first, last + 1):
+            cx = gate_x(g) + length / 2
+            pad = (cx - CONT / 2 - M1_END, cont_y0 - M1_END, cx + CONT / 2 + M1_END, cont_y0 + CONT + M1_END)
+            box(cell, layout, "Metal1", *pad)
+            pads.append(pad)
+        gate_bar = None
+    else:
+        box(cell, layout, "GatPoly", gate_x(first), poly_y0, gate_x(last) + length, poly_y1)
+        bar_x0 = gate_x(first) + length / 2 - CONT / 2 - M1_END
+        bar_x1 = gate_x(last) + length / 2 + CONT / 2 + M1_END
+        gate_bar = (bar_x0, cont_y0 - M1_END, bar_x1, cont_y0 + CONT + M1_END)
+        box(cell, layout, "Metal1", *gate_bar)
 
-    # dummy gates tied to their sources below the diffusion
+    # dummy gates tied below the diffusion: to both neighbours with a gate bar, else to the outer one
     dummy_y1 = -(M1_SPACE + M1_END)
     dummy_y0 = dummy_y1 - CONT
     for g in list(range(dummies)) + list(range(last + 1, gates)):
@@ -120,8 +134,15 @@ def mos_cell(layout, request):
         box(cell, layout, "GatPoly", gate_x(g), dummy_y0 - CONT_POLY_ENCLOSURE, gate_x(g) + length, 0)
         box(cell, layout, "Cont", cx - CONT / 2, dummy_y0, cx + CONT / 2, dummy_y1)
         left, right = stripes[g]["x"], stripes[g + 1]["x"]
-        box(cell, layout, "Metal1", left - STRIPE_WIDTH / 2, dummy_y0 - M1_END, right + STRIPE_WIDTH / 2, dummy_y1 + M1_END)
-        for x in (left, right):
+        if split:
+            ties = [left] if g < first else [right]
+            x0 = min(ties[0] - STRIPE_WIDTH / 2, cx - CONT / 2 - M1_END)
+            x1 = max(ties[0] + STRIPE_WIDTH / 2, cx + CONT / 2 + M1_END)
+        else:
+            ties = [left, right]
+            x0, x1 = left - STRIPE_WIDTH / 2, right + STRIPE_WIDTH / 2
+        box(cell, layout, "Metal1", x0, dummy_y0 - M1_END, x1, dummy_y1 + M1_END)
+        for x in ties:
             box(cell, layout, "Metal1", x - STRIPE_WIDTH / 2, dummy_y1, x + STRIPE_WIDTH / 2, 0)
 
     bbox = cell.bbox()
@@ -135,11 +156,13 @@ def mos_cell(layout, request):
         "l": length,
         "fingers": fingers,
         "dummies": dummies,
+        "gates": "split" if split else "bar",
         "pitch": pitch,
         "activ": [dx, dy, dx + gates * pitch + ACTIV_END, dy + w_finger],
         "stripes": [{"x": s["x"] + dx, "y0": dy, "y1": dy + w_finger, "width": STRIPE_WIDTH,
                      "net": s["net"]} for s in stripes],
-        "gate": [gate_bar[0] + dx, gate_bar[1] + dy, gate_bar[2] + dx, gate_bar[3] + dy],
+        "gate": None if gate_bar is None else [gate_bar[0] + dx, gate_bar[1] + dy, gate_bar[2] + dx, gate_bar[3] + dy],
+        "gate_pads": [[p[0] + dx, p[1] + dy, p[2] + dx, p[3] + dy] for p in pads],
         "size": [bbox.width(), bbox.height()],
     }
 

@@ -36,8 +36,9 @@ def klayout_path():
 
 def request_name(request):
     if request["kind"] == "mos":
+        split = "_split" if request.get("gates", "bar") == "split" else ""
         return (f"{request['device']}_w{request['w_finger']}_l{request['l']}"
-                f"_f{request['fingers']}_d{request['dummies']}")
+                f"_f{request['fingers']}_d{request['dummies']}{split}")
     return f"{request['device']}_w{request['w']}_l{request['l']}"
 
 
@@ -83,8 +84,11 @@ def native(info):
             half = stripe["width"] // 2
             pins[f"SD{k}"] = _pin([[stripe["x"] - half, stripe["y0"]], [stripe["x"] + half, stripe["y1"]]],
                                   "Metal1", stripe["net"])
-        gate = [int(v) for v in info["gate"]]
-        pins["G"] = _pin([[gate[0], gate[1]], [gate[2], gate[3]]], "Metal1", "G")
+        if info["gate"] is not None:
+            gate = [int(v) for v in info["gate"]]
+            pins["G"] = _pin([[gate[0], gate[1]], [gate[2], gate[3]]], "Metal1", "G")
+        for k, pad in enumerate(info.get("gate_pads", [])):
+            pins[f"G{k}"] = _pin([[pad[0], pad[1]], [pad[2], pad[3]]], "Metal1", f"G{k}")
     elif info["kind"] == "tap":
         metal = info["metal"]
         pins["TAP"] = _pin([[metal[0], metal[1]], [metal[2], metal[3]]], "Metal1", "B")
@@ -96,10 +100,13 @@ def native(info):
     return template
 
 
-def mos(device, w_finger, l, fingers, dummies=1):
-    """A multi-finger HV MOS with gate bar and dummies, all lengths in nm."""
+def mos(device, w_finger, l, fingers, dummies=1, gates="bar"):
+    """A multi-finger HV MOS with dummies, all lengths in nm.
+
+    gates="bar" joins every finger's gate; gates="split" leaves one Metal1 pad a finger.
+    """
     request = {"kind": "mos", "device": device, "w_finger": int(w_finger), "l": int(l),
-               "fingers": int(fingers), "dummies": int(dummies)}
+               "fingers": int(fingers), "dummies": int(dummies), "gates": gates}
     return native(build([request])[0])
 
 
