@@ -3,7 +3,7 @@ import re
 import pytest
 import klayout.db as kdb
 
-from papril.primitives import mos, power_array
+from papril.primitives import matched, mos, power_array
 from papril.tech import export, vias
 from papril.tech.layers import layer
 
@@ -86,3 +86,83 @@ def test_budget_falls_with_rows():
         budget = power_array.resistance_budget(power_array.PowerArray("x", rows), KIT)
         totals.append(sum(ohms for level, side, ohms in budget if level.startswith("Via")))
     assert totals[1] == pytest.approx(totals[0] / 6)
+
+
+MATCHED = [
+    matched.AbbaPair("t_abba2", "pmosHV", w_finger=4000, l=4000, fingers=2),
+    matched.AbbaPair("t_abba8", "pmosHV", w_finger=2000, l=1000, fingers=8, rows=2),
+    matched.Mirror("t_mirror3", "nmosHV", w_finger=2000, l=4000, ref_fingers=2, ratio=3),
+    matched.Cascode("t_cascode", "pmosHV", w_finger=2000, l=1000, fingers=8),
+]
+
+
+@pytest.mark.parametrize("p", MATCHED, ids=lambda p: p.name)
+def test_matched_layout_and_schematic_agree(p):
+    drawn = gates(matched.layout(p))
+    lines = devices(matched.spice(p))
+    fingers = sum(int(line[-1].split("=")[1]) for line in lines)
+    assert len(drawn) == fingers
+    assert set(drawn) == {(p.w_finger, p.l)}
+    # each device's width is its finger count times the finger
+    for line in lines:
+        w = float(line[6].split("=")[1].rstrip("u")) * 1000
+        ng = int(line[8].split("=")[1])
+        assert w == ng * p.w_finger
+
+
+@pytest.mark.parametrize("p", MATCHED, ids=lambda p: p.name)
+def test_cdl_is_the_spice_with_m_lines(p):
+    spice_lines = devices(matched.spice(p))
+    cdl_lines = [line.split() for line in matched.cdl(p).splitlines() if line.startswith("M")]
+    assert len(cdl_lines) == len(spice_lines)
+    for s, c in zip(spice_lines, cdl_lines):
+        assert c[0] == "M" + s[0][1:] and c[1:6] == s[1:6]
+        assert [f.lower() for f in c[6:]] == s[6:]
+    assert matched.cdl(p).splitlines()[0] == matched.spice(p).splitlines()[0].replace(".subckt", ".SUBCKT")
+
+
+def test_abba_devices_and_dummies():
+    lines = devices(matched.spice(MATCHED[1]))
+    assert [line[:6] for line in lines[:2]] == [["XMA", "DA", "GA", "S", "B", "sg13_hv_pmos"],
+                                                ["XMB", "DB", "GB", "S", "B", "sg13_hv_pmos"]]
+    # the odd row swaps A and B, so each drain takes two of the four dummies
+    assert sorted(line[1] for line in lines[2:]) == ["DA", "DA", "DB", "DB"]
+
+
+def test_mirror_reference_is_diode_connected():
+    lines = devices(matched.spice(MATCHED[2]))
+    assert lines[0][1:4] == ["DA", "DA", "S"] and "w=4u" in lines[0]
+    assert lines[1][1:4] == ["DB", "DA", "S"] and "w=12u" in lines[1]
+
+
+def test_cascode_shares_its_middle_node():
+    a = matched.array(MATCHED[3])
+    nets = matched.stripe_nets(a, a.rows[0])
+    assert nets[:6] == ["S", "S", "X", "D", "X", "S"]
+
+
+@pytest.mark.parametrize("p, message", [
+    (matched.AbbaPair("x", "pmosHV", 2000, 1000, 3), "do not fill"),
+    (matched.Mirror("x", "nmosHV", 2000, 1000, 1, 8), "even finger count"),
+    (matched.Cascode("x", "nmosHV", 2000, 1000, 3), "even finger count"),
+])
+def test_bad_matched_sizes_fail(p, message):
+    with pytest.raises(ValueError, match=message):
+        matched.array(p)
+
+
+def test_pattern_without_stripe_order_fails():
+    a = matched.array(MATCHED[0])
+    with pytest.raises(ValueError, match="no stripe order"):
+        matched.stripe_nets(a, "ABAB")
+
+
+def test_finger_too_narrow_for_three_straps_fails():
+    with pytest.raises(ValueError, match="holds no 3 separate straps"):
+        matched.layout(matched.AbbaPair("x", "pmosHV", 1500, 1000, 2))
+
+
+def test_no_multiplier_on_matched_subcircuits():
+    for p in MATCHED:
+        for line in devices(matched.spice(p)):
+            assert not any(re.match(r"m=", word) for word in line)

@@ -74,3 +74,25 @@ def test_missing_geometry_file_fails(tmp_path):
     (tmp_path / (templates.request_name(request) + ".json")).write_text("{")
     with pytest.raises(json.JSONDecodeError):
         templates.build([request], outdir=tmp_path)
+
+
+def test_split_template_has_one_pad_a_finger():
+    t = templates.mos("nmosHV", 2000, 1000, 4, 1, gates="split")
+    info = t.info
+    assert info["gate"] is None and len(info["gate_pads"]) == 4
+    xs = [(p[0] + p[2]) // 2 for p in info["gate_pads"]]
+    assert all(b - a == info["pitch"] for a, b in zip(xs, xs[1:]))
+    assert {f"G{k}" for k in range(4)} <= set(t.pins())
+    assert all(s["net"] is None for s in info["stripes"])
+
+
+def test_split_template_takes_odd_finger_counts(tmp_path):
+    infos = templates.build([{"kind": "mos", "device": "nmosHV", "w_finger": 2000, "l": 1000, "fingers": 3,
+                              "dummies": 1, "gates": "split"}], outdir=tmp_path)
+    assert len(infos[0]["gate_pads"]) == 3
+
+
+def test_unknown_gate_style_fails(tmp_path):
+    with pytest.raises(templates.TemplateError, match="bar or split"):
+        templates.build([{"kind": "mos", "device": "nmosHV", "w_finger": 2000, "l": 1000, "fingers": 2,
+                          "dummies": 1, "gates": "nokit"}], outdir=tmp_path)

@@ -213,7 +213,9 @@ def layout(p):
             points = [xs.index(x) for x, k in zip(stripes_x, nets) if k == net]
         else:
             points = [xs.index(x) for x, letter in zip(fingers_x, a.rows[r]) if a.members[letter][0] == net]
-        ends = points + ([xs.index(joins[net])] if net in joins else [])
+        # gate tracks run over the whole row, so that every track sees the same fingers
+        span = points if wire["kind"] == "strap" else [xs.index(x) for x in fingers_x]
+        ends = span + ([xs.index(joins[net])] if net in joins else [])
         wire["shape"] = design.route(m1m2, [[min(ends), n], [max(ends), n]])
         for m in points:
             design.via(m1m2, [m, n])
