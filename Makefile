@@ -2,7 +2,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build test signoff study views lock clean
+SOURCES := $(shell find papril -name '*.py')
+
+.PHONY: all build test kit-lvs signoff study views lock clean
 
 all: build signoff
 
@@ -11,23 +13,31 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: $(VENV)/done
+# one build for every target below: make build, then make test, builds once
+build/built: $(VENV)/done $(SOURCES)
 	$(PYTHON) -m papril.build
+	touch $@
 
-test: build
+build: build/built
+
+test: build/built
 	$(PYTHON) -m pytest -q tests
 
+# second LVS of every signed-off primitive with the kit's KLayout deck
+kit-lvs: build/built
+	$(PYTHON) -m papril.checks.kit_lvs -j 2 --library signoff/primitives.toml
+
 # the LDO is still open, so its run may end SIGNOFF OPEN; the primitives must pass
-signoff: build
+signoff: build/built
 	signoff run signoff/primitives.toml
 	signoff run signoff/ldo.toml
 
 # step runs of the netlist with the CCDB, the PFA or the boosters cut, at tt and ss_hot
-study: build
+study: build/built
 	$(PYTHON) -m papril.ldo.study --probes -j 2
 
 # refresh the committed netlist after a change of the sizing
-views: build
+views: build/built
 	cp build/ldo/ldo.spice views/ldo.spice
 
 lock:

@@ -1,0 +1,3 @@
+# a signoff configuration with an empty cell list
+[library]
+cells = []

@@ -17,7 +17,8 @@ export needs gdspy and drops instance transforms, so it is not used.
 | command | what it does |
 |---|---|
 | `make` | builds every template, primitive, layout and netlist from source into build/, then runs signoff on them |
-| `make test` | builds, then runs the unit tests (the CI gate) |
+| `make test` | builds if a source changed since the last build, then runs the unit tests (the CI gate) |
+| `make kit-lvs` | the kit's KLayout LVS on every cell of signoff/primitives.toml |
 | `make study` | step and dc runs of netlist copies with the CCDB, the PFA or the boosters cut, at tt and ss_hot |
 | `make views` | rebuilds and copies the LDO netlist to views/ldo.spice; commit it after a change of the sizing |
 | `make lock` | copies the locked specification from ../shared/lock; commit the copy |
@@ -25,8 +26,9 @@ export needs gdspy and drops instance transforms, so it is not used.
 | `signoff sim signoff/ldo.toml BENCH --schematic` | one bench on the schematic at the three corners, while designing |
 
 CI runs `bash .ci/run` on a fresh clone: it installs what it uses (Debian packages where missing,
-then a venv under build/ from requirements.txt), runs `make test`, prints signoff/pending and runs
-`signoff run` on signoff/primitives.toml and signoff/ldo.toml. It prints the time of each step;
+then a venv under build/ from requirements.txt), runs `make build` and `make test` (one build:
+the stamp build/built is newer than every source under papril/), prints signoff/pending, runs
+`make kit-lvs` and `signoff run` on signoff/primitives.toml and signoff/ldo.toml. It prints the time of each step;
 doc/ci_times.rst keeps the times of a run pinned to two cores.
 
 ## Tools
@@ -36,7 +38,7 @@ The machine must provide these; .ci/run stops if one is missing.
 | tool | used for |
 |---|---|
 | signoff | the sign-off: the kit's KLayout DRC, LVS with Magic and Netgen, Magic extraction, our benches on the extracted netlists |
-| KLayout | the kit's PCells for the device templates; the Python module klayout.db comes from PyPI |
+| KLayout | the kit's PCells for the device templates, and the kit's LVS deck (run_lvs.py) in `make kit-lvs`; the Python module klayout.db comes from PyPI |
 | Magic, Netgen | through signoff |
 | ngspice | hand-sizing runs and the benches |
 | OpenVAF | the Verilog-A model, later |
@@ -54,8 +56,8 @@ not built yet.
 
 Every cell below took the laygo2 route: templates placed on a placement grid and straps routed on
 routing grids with their via maps. Wells, thick-oxide covers, the pass array's TopMetal2 combs and
-its gate bus are laygo2 rectangles placed by coordinate. No cell fell back to plain klayout.db
-placement.
+its gate bus, and the matched arrays' Metal1 gate risers are laygo2 rectangles placed by
+coordinate. No cell fell back to plain klayout.db placement.
 
 | cell | primitive | size | route |
 |---|---|---|---|
@@ -63,9 +65,45 @@ placement.
 | mos_pf16 | multi-finger MOS with dummies | pmosHV, 16 fingers of 2 um, L 0.45 um, one dummy each end, ntap1 in its well | laygo2 |
 | parray_u8 | power-device array, interleaved straps | 1 row of 8 units, 10 fingers of 10 um each, L 0.45 um | laygo2 |
 | parray_pass | power-device array, the LDO pass device | rows from the hand sizing (6 rows, 4,800 um) | laygo2 |
+| abba_p2 | ABBA common-centroid pair | pmosHV (the EA's input pair), 2 fingers each of 4 um, L 4 um, row ABBA, one dummy each end | laygo2 |
+| abba_p8 | ABBA common-centroid pair | pmosHV, 8 fingers each of 2 um, L 1 um, two rows ABBAABBA and BAABBAAB, dummies each end | laygo2 |
+| mirror_n3 | ratioed mirror 1:3 | nmosHV (the EA's K = 3 mirror), 2 and 6 fingers of 2 um, L 4 um, row BBBAABBB, A diode-connected | laygo2 |
+| mirror_n8 | ratioed mirror 1:8 | nmosHV, 2 and 16 fingers of 4 um, L 2 um, A in the middle, diode-connected | laygo2 |
+| cascode_n2 | cascode stack, two-high | nmosHV, 2 fingers each of 5 um, L 1 um, row LCCL, middle node shared in diffusion | laygo2 |
+| cascode_p8 | cascode stack, two-high | pmosHV, 8 fingers each of 2 um, L 1 um, row LCCL four times, middle node shared in diffusion | laygo2 |
 
 The MOS primitives have ports D, G, S and B; the arrays have D, G and S with the body tied to the
-source by an ntap strip under every row. Source and drain of the arrays reach TopMetal2 as two
+source by an ntap strip under every row.
+
+The matched arrays are rows of one split-gate template: every finger has its own gate pad, and a
+gate track per device runs above each row over all its fingers, so that every device sees the same
+track length and crossings. Source and drain straps are Metal2 inside the diffusion; nets in more
+than one row join on Metal3 at the right end. A p+ tap strip (nmosHV) or an n-well tap (pmosHV)
+runs under the first row. Ports are labelled on the first row's Metal2 and, for B, on the tap's
+Metal1.
+
+| cell type | ports |
+|---|---|
+| ABBA pair | DA, DB, GA, GB, S, B |
+| ratioed mirror | DA (the diode-connected reference), DB, S, B |
+| cascode stack | D, GC (cascode gate), X (middle node), G, S, B |
+
+In abba_p2 both dummies sit on DA (the row ends are stripes of A), so DA carries two more
+dummy drain junctions than DB; abba_p8's two rows mirror each other and balance this. The cascode
+stack takes one W and L for both devices: the EA's cascodes, whose devices differ, need a new size
+of it.
+
+## Checks
+
+| check | engine | what it does |
+|---|---|---|
+| `signoff run` LVS | Magic extraction and Netgen | signoff's LVS of every cell against its SPICE netlist |
+| `make kit-lvs` (papril/checks/kit_lvs.py) | the kit's KLayout deck run_lvs.py, deep mode | second LVS of every cell of signoff/primitives.toml against its CDL netlist (kit devices as M lines, from the same parameters as the SPICE). run_lvs.py exits 0 on a mismatch, so a cell passes only when its log says the netlists match and its lvsdb pairs the top circuits with every device pair matched and equal device counts. The deck merges parallel devices, so the counts are of merged devices. |
+| `python -m papril.checks.centroid GDS...` | klayout.db connectivity | finds every gate finger (GatPoly over Activ), groups fingers into devices by their gate and diffusion nets from the layout's own connectivity (labels only name the nets), sets tied fingers apart as dummies, prints each device's centroid, and fails when two devices' centroids differ by more than 10 nm |
+
+The fault centroid_swap (tests/faults/centroid_swap.py, a signoff [[fault]]) exchanges the gate
+connections of one A finger and one B finger of abba_p8; the centroid check must then fail it.
+ Source and drain of the arrays reach TopMetal2 as two
 combs: source to a bus above the array, drain to a bus below it.
 
 ## LDO
@@ -116,8 +154,9 @@ still converges and prints a failing figure.
 The LDO's schematic results at the three corners, and what they mean, are in
 doc/ldo_schematic.rst. The tables below are the primitives'.
 
-From `signoff run signoff/primitives.toml` (SIGNOFF PASS), `python -m papril.ldo.sizing` and
-tests/test_pass_extracted.py (`signoff extract`, then ngspice at ss_hot), all run on 2026-12-23.
+From `signoff run signoff/primitives.toml` (SIGNOFF PASS), `python -m papril.ldo.sizing`,
+tests/test_pass_extracted.py (`signoff extract`, then ngspice at ss_hot), `make kit-lvs` and
+`python -m papril.checks.centroid` on the six matched arrays, all run on 2026-12-23.
 The hand budget of the straps is 16% under the extracted figure; the pass current differs by 0.1%.
 
 | figure | value |
@@ -127,6 +166,9 @@ The hand budget of the straps is 16% under the extracted figure; the pass curren
 | strap and via budget of the pass device, source and drain side | 47.0 and 48.0 mOhm |
 | the same, extracted: mean drop from port to device terminals over the current | 55.6 and 57.2 mOhm |
 | areas: mos_nf4, mos_pf16, parray_u8, parray_pass | 22.6, 59.5, 1,671, 6,161 um2 |
+| areas: abba_p2, abba_p8, mirror_n3, mirror_n8, cascode_n2, cascode_p8 | 210.0, 170.3, 193.7, 307.1, 72.6, 146.4 um2 |
+| centroid check, every matched array | the devices' centroids equal (0 nm apart) |
+| kit KLayout LVS (`make kit-lvs`) | all 10 cells match, 5 to 7 s a cell on two workers |
 
 ## Folders
 
@@ -134,6 +176,7 @@ The hand budget of the straps is 16% under the extracted figure; the pass curren
 |---|---|
 | papril/tech | layers and rules, KLayout template builder, laygo2 grids and vias, GDS converter |
 | papril/primitives | one module per primitive |
+| papril/checks | our own checks: the centroid check, the kit's KLayout LVS runner |
 | papril/ldo | hand sizing, budgets, booster rest table, netlist generator |
 | papril/measure | figures of the benches' waveforms |
 | benches | ngspice decks run by signoff |
