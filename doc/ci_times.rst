@@ -2,10 +2,10 @@ CI times
 ========
 
 Steps of ``bash .ci/run`` on a clean clone with an empty HOME, pinned to two cores
-(``taskset -c 0,1``), run of 2026-12-23 on commit b558647 ("Pending, README and the design
-review table after the FOM, the study, startup_slow and the mc runs"), with the remaining cores
-idle. These replace the estimates of the
-architecture's CI budget for the steps that exist so far.
+(``taskset -c 0,1``), run of 2026-12-23 on commit 70a7f2b ("Kit KLayout LVS of every primitive
+on its CDL netlist (make kit-lvs, a CI step), one build for make build and make test, pending
+and README"), with the remaining cores idle. These replace the estimates of the architecture's
+CI budget for the steps that exist so far.
 
 .. list-table::
    :header-rows: 1
@@ -16,31 +16,37 @@ architecture's CI budget for the steps that exist so far.
      - seconds
    * - install (venv from requirements.txt; no Debian package was missing)
      -
-     - 15
-   * - build (templates, primitives, the LDO netlist)
-     - 4 cells, 1 netlist
-     - 19
-   * - test (pytest, with one ``signoff extract`` of parray_pass, the budgets' ngspice runs, the
-       loop at 0 and 1 mA on the 4.5 sigma booster copy, the mc bench against loop, step and dc
-       at tt, the step bench for the FOM, and the two start-up branch copies)
-     - 543 tests and two listed misses
-     - 137
-   * - signoff primitives (DRC, LVS, RC extraction, bench pass_dc at ss_hot)
-     - 4 cells
-     - 27
+     - 17
+   * - build (templates, primitives, matched arrays, their CDL netlists, the LDO netlist), once
+     - 10 cells, 1 netlist
+     - 55
+   * - test (pytest, with one ``signoff extract`` of parray_pass, the kit LVS of mos_nf4, abba_p2
+       and abba_p8, the centroid check, the budgets' ngspice runs, the loop at 0 and 1 mA on the
+       4.5 sigma booster copy, the mc bench against loop, step and dc at tt, the step bench for
+       the FOM, and the two start-up branch copies)
+     - 615 tests and two listed misses
+     - 166
+   * - kit lvs (``make kit-lvs``: the kit's KLayout LVS deck on every primitive)
+     - 10 cells
+     - 18
+   * - signoff primitives (DRC, LVS, RC extraction, bench pass_dc at ss_hot, fault centroid_swap)
+     - 10 cells
+     - 23
    * - signoff ldo on the schematic (loop at 4 loads, step, dc, psrr, ea, startup at 3 corners;
        startup_slow at 3 corners and at -40 C; dc on 30 samples at tt; mc on 5 samples at 3
        corners; faults pass_quarter and miller_one_unit)
      - 8 benches
-     - 234
+     - 225
    * - total
      -
-     - 432
+     - 504
 
-Inside the signoff ldo step the spec check took 209 s and the two faults 24 s. The mc bench
+Inside the signoff ldo step the spec check took 196 s and the two faults 28 s. The mc bench
 costs 9 to 11 s a sample on one thread and startup_slow 7 to 9 s a point (LDO under mismatch,
-Start-up). ``make test`` builds again before it tests, so the build runs twice; the test step's
-137 s include that.
+Start-up). The build runs once: ``make test`` and the signoff targets depend on the stamp
+build/built, which the build step leaves. An earlier two-core run of the same commit, cut off in
+the signoff ldo step, took 32 s to install, 88 s to build, 284 s to test and 35 s for kit lvs;
+the run above is the one that finished.
 
 Extraction of parray_pass with parasitics = "rc" (6 rows, 480 gated fingers plus dummies;
 14,544 resistors): 18 s for ``signoff extract`` alone on two cores, in the run of the skeleton
