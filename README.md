@@ -168,7 +168,7 @@ The hand budget of the straps is 16% under the extracted figure; the pass curren
 | areas: mos_nf4, mos_pf16, parray_u8, parray_pass | 22.6, 59.5, 1,671, 6,161 um2 |
 | areas: abba_p2, abba_p8, mirror_n3, mirror_n8, cascode_n2, cascode_p8 | 210.0, 170.3, 193.7, 307.1, 72.6, 146.4 um2 |
 | centroid check, every matched array | the devices' centroids equal (0 nm apart) |
-| kit KLayout LVS (`make kit-lvs`) | all 10 cells match, 5 to 7 s a cell on two workers |
+| kit KLayout LVS (`make kit-lvs`, CI run of commit a9744c1 on two cores) | all 10 cells match, 3.4 to 5.2 s a cell on two workers |
 
 ## Folders
 
