@@ -21,8 +21,9 @@ import klayout.db as kdb
 from papril.tech.layers import CUT_METALS, LAYERS, METALS, TEXT_DATATYPE
 
 # Our generators put every finger on the 10 nm grid, so a common-centroid array drawn right has
-# centroids equal to the nm. One finger of the largest device moved by one pitch (830 nm at
-# L = 0.45 um, 16 fingers) shifts that centroid by 52 nm, so 10 nm keeps the two apart.
+# centroids equal to the nm. The smallest shift of a misplaced finger: the shortest pitch (830 nm,
+# at the HV devices' least L of 0.45 um) in a 16-finger device moves its centroid by 52 nm, so
+# 10 nm keeps the two apart.
 TOLERANCE_NM = 10
 
 

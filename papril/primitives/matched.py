@@ -226,15 +226,12 @@ def layout(p):
                 if wire["y"] - bottom > TRACK_PITCH // 2:
                     rect(design, "Metal1", [[xs[m] - RISER // 2, bottom], [xs[m] + RISER // 2, wire["y"]]])
 
-    for net, x in joins.items():
+    # Metal3 columns: a join over every row of its net, a jumper over one row
+    columns = [(x, [w for w in wires if w["net"] == net]) for net, x in joins.items()]
+    columns += [(x, [w for w in wires if w["net"] == net and w["row"] == r]) for (r, net), x in jumpers.items()]
+    for x, joined in columns:
         column = xs3.index(x)
-        rows = [ys.index(w["y"]) for w in wires if w["net"] == net]
-        design.route(m3m2, [[column, min(rows)], [column, max(rows)]], direction="vertical")
-        for n in rows:
-            design.via(m3m2, [column, n])
-    for (r, net), x in jumpers.items():
-        column = xs3.index(x)
-        rows = [ys.index(w["y"]) for w in wires if w["net"] == net and w["row"] == r]
+        rows = [ys.index(w["y"]) for w in joined]
         design.route(m3m2, [[column, min(rows)], [column, max(rows)]], direction="vertical")
         for n in rows:
             design.via(m3m2, [column, n])

@@ -71,9 +71,10 @@ def mos_cell(layout, request):
     dummies = int(request.get("dummies", 0))
     w_finger = nm(request["w_finger"])
     length = nm(request["l"])
-    split = request.get("gates", "bar") == "split"
-    if request.get("gates", "bar") not in ("bar", "split"):
-        fail(f"{request['name']}: gates must be bar or split, not {request['gates']!r}")
+    gate_style = request.get("gates", "bar")
+    if gate_style not in ("bar", "split"):
+        fail(f"{request['name']}: gates must be bar or split, not {gate_style!r}")
+    split = gate_style == "split"
     if fingers < 1 or dummies < 0:
         fail(f"{request['name']}: fingers must be 1 or more and dummies 0 or more")
     if dummies and fingers % 2 and not split:
