@@ -53,32 +53,17 @@ def strap_tracks(w_finger):
     return w_finger // 4 // 10 * 10, (3 * w_finger) // 4 // 10 * 10
 
 
-def layout(p: Mos):
+def check(p: Mos):
     if p.device not in MODELS:
         raise ValueError(f"unknown device {p.device!r}")
+
+
+def place_device(design, p: Mos, xy):
+    """The device at xy on the placement grid, with its source and drain straps and ports D, S and G."""
     device = templates.mos(p.device, p.w_finger, p.l, p.fingers, p.dummies)
     info = device.info
-    design = laygo2.object.database.Design(name=p.name, libname="papril")
-    place = grids.placement()
-
-    # tap beside the device, inside the device's well for PMOS
-    tap = templates.tap(TAPS[p.device], 1000, max(1000, p.w_finger // 10 * 10))
-    tap_inst = tap.generate(name="TAP")
-    design.place(tap_inst, place, [0, 0])
-    tap_activ = tap.info["activ"]
-    x_device = (tap_activ[2] + TAP_GAP + 270 - info["activ"][0]) // 10
-    y_device = (tap_activ[1] - info["activ"][1]) // 10
     mos = device.generate(name="M")
-    design.place(mos, place, [x_device, y_device])
-    if p.device == "pmosHV":
-        # one well over device and tap, so that the tap's nBuLay sits in the device's well
-        low, high = mos.bbox
-        tap_x0 = tap_inst.xy[0] + tap_activ[0] - WELL_MARGIN
-        tap_y0 = tap_inst.xy[1] + tap_activ[1] - WELL_MARGIN
-        tap_y1 = tap_inst.xy[1] + tap_activ[3] + WELL_MARGIN
-        well = [[min(tap_x0, low[0]), min(tap_y0, low[1])], [high[0], max(tap_y1, high[1])]]
-        rect(design, "NWell", well)
-        rect(design, "ThickGateOx", well)
+    design.place(mos, grids.placement(), xy)
 
     # source and drain straps on Metal2
     stripes = info["stripes"]
@@ -104,5 +89,30 @@ def layout(p: Mos):
         half = STRAP // 2
         port(design, net, "Metal2", [[bbox[0][0], bbox[0][1] - half], [bbox[1][0], bbox[1][1] + half]])
     port(design, "G", "Metal1", mos.pins["G"].xy)
+    return mos
+
+
+def layout(p: Mos):
+    check(p)
+    info = templates.mos(p.device, p.w_finger, p.l, p.fingers, p.dummies).info
+    design = laygo2.object.database.Design(name=p.name, libname="papril")
+
+    # tap beside the device, inside the device's well for PMOS
+    tap = templates.tap(TAPS[p.device], 1000, max(1000, p.w_finger // 10 * 10))
+    tap_inst = tap.generate(name="TAP")
+    design.place(tap_inst, grids.placement(), [0, 0])
+    tap_activ = tap.info["activ"]
+    x_device = (tap_activ[2] + TAP_GAP + 270 - info["activ"][0]) // 10
+    y_device = (tap_activ[1] - info["activ"][1]) // 10
+    mos = place_device(design, p, [x_device, y_device])
+    if p.device == "pmosHV":
+        # one well over device and tap, so that the tap's nBuLay sits in the device's well
+        low, high = mos.bbox
+        tap_x0 = tap_inst.xy[0] + tap_activ[0] - WELL_MARGIN
+        tap_y0 = tap_inst.xy[1] + tap_activ[1] - WELL_MARGIN
+        tap_y1 = tap_inst.xy[1] + tap_activ[3] + WELL_MARGIN
+        well = [[min(tap_x0, low[0]), min(tap_y0, low[1])], [high[0], max(tap_y1, high[1])]]
+        rect(design, "NWell", well)
+        rect(design, "ThickGateOx", well)
     port(design, "B", "Metal1", tap_inst.pins["TAP"].xy)
     return design
