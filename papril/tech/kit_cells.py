@@ -28,6 +28,9 @@ GDS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pS
        "NWell": (31, 0), "ThickGateOx": (44, 0)}
 
 
+MIM_GDS = {"MIM": (36, 0), "Vmim": (129, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}
+
+
 def fail(message):
     sys.stderr.write(f"kit_cells: {message}\n")
     sys.exit(1)
@@ -190,6 +193,31 @@ def tap_cell(layout, request):
     }
 
 
+def cmim_cell(layout, request):
+    side = nm(request["w"])
+    if nm(request["l"]) != side:
+        fail(f"{request['name']}: a cmim unit must be square, not {request['w']} x {request['l']} nm")
+    pcell = kit_cell(layout, "cmim", {"w": f"{side / 1000:.3f}u", "l": f"{side / 1000:.3f}u"})
+    cell = static_copy(layout, request["name"], pcell)
+    bbox = cell.bbox()
+    cell.transform(pya.Trans(-bbox.left, -bbox.bottom))
+
+    def extent(gds):
+        found = pya.Region(cell.begin_shapes_rec(layout.layer(*gds))).bbox()
+        return [found.left, found.bottom, found.right, found.top]
+
+    vias = pya.Region(cell.begin_shapes_rec(layout.layer(*MIM_GDS["Vmim"])))
+    return cell, {
+        "kind": "cmim",
+        "side": side,
+        "mim": extent(MIM_GDS["MIM"]),
+        "metal5": extent(MIM_GDS["Metal5"]),
+        "top": extent(MIM_GDS["TopMetal1"]),
+        "vias": vias.count(),
+        "size": [bbox.width(), bbox.height()],
+    }
+
+
 def main(requests_path, outdir):
     try:
         with open(requests_path) as handle:
@@ -205,7 +233,7 @@ def main(requests_path, outdir):
         layout = pya.Layout()
         layout.technology_name = "sg13g2"
         layout.dbu = 0.001
-        builder = {"mos": mos_cell, "tap": tap_cell}.get(request["kind"])
+        builder = {"mos": mos_cell, "tap": tap_cell, "cmim": cmim_cell}.get(request["kind"])
         if builder is None:
             fail(f"unknown kind {request['kind']!r}")
         cell, info = builder(layout, request)

@@ -117,3 +117,16 @@ def tap(device, w, l):
 
 def gds_path(name):
     return build_dir() / (name + ".gds")
+
+
+def cmim(side):
+    """A square cap_cmim unit of the given side in nm, pinned on its top plate and bottom plate."""
+    request = {"kind": "cmim", "device": "cmim", "w": int(side), "l": int(side)}
+    info = build([request])[0]
+    top, bottom = info["top"], info["metal5"]
+    pins = {"TOP": _pin([[top[0], top[1]], [top[2], top[3]]], "TopMetal1", "TOP"),
+            "BOT": _pin([[bottom[0], bottom[1]], [bottom[2], bottom[3]]], "Metal5", "BOT")}
+    template = laygo2.object.template.NativeInstanceTemplate(
+        libname=LIBRARY, cellname=info["name"], bbox=[[0, 0], [int(info["size"][0]), int(info["size"][1])]], pins=pins)
+    template.info = info
+    return template
