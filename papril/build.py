@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from papril.ldo import netlist, sizing
-from papril.primitives import matched, mos, power_array, ring
+from papril.primitives import matched, mim, mos, power_array, ring
 from papril.tech import export
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,6 +16,7 @@ GENERATORS = {
     matched.Mirror: matched,
     matched.Cascode: matched,
     ring.GuardedMos: ring,
+    mim.MimArray: mim,
 }
 
 
@@ -38,6 +39,8 @@ def primitives(pass_array):
         ring.GuardedMos("pguard_n16", "p", w_finger=2000, l=450, fingers=16),
         ring.GuardedMos("nwguard_p4", "n", w_finger=2000, l=450, fingers=4),
         ring.GuardedMos("nwguard_p16", "n", w_finger=2000, l=450, fingers=16),
+        mim.MimArray("cmim_2x2", units=4),
+        mim.MimArray("cmim_6x6", units=36),
     ]
 
 
