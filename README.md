@@ -56,8 +56,10 @@ not built yet.
 
 Every cell below took the laygo2 route: templates placed on a placement grid and straps routed on
 routing grids with their via maps. Wells, thick-oxide covers, the pass array's TopMetal2 combs and
-its gate bus, and the matched arrays' Metal1 gate risers are laygo2 rectangles placed by
-coordinate. No cell fell back to plain klayout.db placement.
+its gate bus, the matched arrays' Metal1 gate risers, the guard rings and the MIM arrays' Metal5
+sheet, TopMetal1 bridges and buses are laygo2 rectangles placed by coordinate, since they are plain
+shapes that no routing grid helps with. No cell fell back to plain klayout.db placement; our
+converter is the one path to GDS for all of them.
 
 | cell | primitive | size | route |
 |---|---|---|---|
@@ -71,9 +73,16 @@ coordinate. No cell fell back to plain klayout.db placement.
 | mirror_n8 | ratioed mirror 1:8 | nmosHV, 2 and 16 fingers of 4 um, L 2 um, A in the middle, diode-connected | laygo2 |
 | cascode_n2 | cascode stack, two-high | nmosHV, 2 fingers each of 5 um, L 1 um, row LCCL, middle node shared in diffusion | laygo2 |
 | cascode_p8 | cascode stack, two-high | pmosHV, 8 fingers each of 2 um, L 1 um, row LCCL four times, middle node shared in diffusion | laygo2 |
+| pguard_n4 | p+ guard ring | around nmosHV, 4 fingers of 2 um, L 0.45 um, one dummy each end | laygo2, ring by coordinate |
+| pguard_n16 | p+ guard ring | around nmosHV, 16 fingers of 2 um, L 0.45 um | laygo2, ring by coordinate |
+| nwguard_p4 | n-well guard ring | around pmosHV, 4 fingers of 2 um, L 0.45 um, one well under ring and device | laygo2, ring by coordinate |
+| nwguard_p16 | n-well guard ring | around pmosHV, 16 fingers of 2 um, L 0.45 um | laygo2, ring by coordinate |
+| cmim_2x2 | cap_cmim array | 4 units of 25 x 25 um (the LDO's unit) in 2 columns | laygo2 (kit cmim template), plates by coordinate |
+| cmim_6x6 | cap_cmim array | 36 units of 25 x 25 um in 6 columns | laygo2 (kit cmim template), plates by coordinate |
 
-The MOS primitives have ports D, G, S and B; the arrays have D, G and S with the body tied to the
-source by an ntap strip under every row.
+The MOS primitives have ports D, G, S and B; the power arrays have D, G and S with the body tied
+to the source by an ntap strip under every row. Source and drain of the power arrays reach
+TopMetal2 as two combs: source to a bus above the array, drain to a bus below it.
 
 The matched arrays are rows of one split-gate template: every finger has its own gate pad, and a
 gate track per device runs above each row over all its fingers, so that every device sees the same
@@ -93,6 +102,29 @@ dummy drain junctions than DB; abba_p8's two rows mirror each other and balance 
 stack takes one W and L for both devices: the EA's cascodes, whose devices differ, need a new size
 of it.
 
+The guard rings are drawn from plain shapes rather than the kit's ring PCells, which have known LVS
+and contact-spacing problems at the corners. A ring is four rectangles a layer: Activ 0.48 um wide,
+Metal1 0.40 um wide over it, and a row of contacts at 0.4 um pitch along every side, clear of the
+corner squares. It sits 0.6 um clear of the device's template box. A p+ ring carries pSD 30 nm
+beyond its Activ on both edges. An n-well ring sits in one NWell and thick-oxide cover, 0.62 um
+beyond the ring, which also holds the PMOS. The ring is the body tie, labelled B on its bottom
+Metal1. papril.primitives.ring.draw puts a ring around any box, so a larger group can take one.
+
+A MIM array is a grid of square cap_cmim units, 2 um apart, on one Metal5 sheet. The sheet is the
+bottom plate and runs on below the array as the BOT bus. TopMetal1 bridges join each unit's top
+plate to its right and upper neighbour, and the top row to the TOP bus above the array. The unit
+count is one parameter (units), and the grid has ceil(sqrt(units)) columns filled from the bottom,
+so that a copy cut to one unit is still a legal cell. No dummy row or shield is drawn. The kit's
+rules ask for none, and the LDO uses the arrays as absolute capacitors rather than ratioed pairs,
+so an edge unit differs from an inner one only by its share of the perimeter term, which the
+model carries. The side may range from 2.4 um (under it the PCell's top plate breaks TM1.a) to
+75 um (MIM.g, 5,625 um2 a unit).
+
+| cell type | ports |
+|---|---|
+| MOS in a guard ring | D, G, S, B (the ring) |
+| MIM array | TOP (top plate, on TopMetal1), BOT (bottom plate, on Metal5) |
+
 ## Checks
 
 | check | engine | what it does |
@@ -101,10 +133,12 @@ of it.
 | `make kit-lvs` (papril/checks/kit_lvs.py) | the kit's KLayout deck run_lvs.py, deep mode | second LVS of every cell of signoff/primitives.toml against its CDL netlist (kit devices as M lines, from the same parameters as the SPICE). run_lvs.py exits 0 on a mismatch, so a cell passes only when its log says the netlists match and its lvsdb pairs the top circuits with every device pair matched and equal device counts. The deck merges parallel devices, so the counts are of merged devices. |
 | `python -m papril.checks.centroid GDS...` | klayout.db connectivity | finds every gate finger (GatPoly over Activ), groups fingers into devices by their gate and diffusion nets from the layout's own connectivity (labels only name the nets), sets tied fingers apart as dummies, prints each device's centroid, and fails when two devices' centroids differ by more than 10 nm |
 
-The fault centroid_swap (tests/faults/centroid_swap.py, a signoff [[fault]]) exchanges the gate
-connections of one A finger and one B finger of abba_p8; the centroid check must then fail it.
- Source and drain of the arrays reach TopMetal2 as two
-combs: source to a bus above the array, drain to a bus below it.
+| `python -m papril.checks.ring GDS...` | klayout.db regions | takes the Activ that no GatPoly crosses as the ring, merges it and the Metal1 on its contacts, requires each to close one loop whose hole holds every device, and a contact under both loops on each of the four sides; prints each loop's box and width, the contacts per side, and for an open ring every gap with where it is |
+
+Two faults are planted by signoff in a copy of the project ([[fault]] in signoff/primitives.toml).
+centroid_swap (tests/faults/centroid_swap.py) exchanges the gate connections of one A finger and
+one B finger of abba_p8, and the centroid check must fail it. ring_gap (tests/faults/ring_gap.py)
+deletes the right side of pguard_n16's ring on every ring layer, and the ring check must fail it.
 
 ## LDO
 
