@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from papril.ldo import netlist, sizing
-from papril.primitives import matched, mos, power_array
+from papril.primitives import matched, mos, power_array, rppd
 from papril.tech import export
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,6 +15,7 @@ GENERATORS = {
     matched.AbbaPair: matched,
     matched.Mirror: matched,
     matched.Cascode: matched,
+    rppd.Rppd: rppd,
 }
 
 
@@ -32,6 +33,8 @@ def primitives(pass_array):
         matched.Mirror("mirror_n8", "nmosHV", w_finger=4000, l=2000, ref_fingers=2, ratio=8),
         matched.Cascode("cascode_n2", "nmosHV", w_finger=5000, l=1000, fingers=2),
         matched.Cascode("cascode_p8", "pmosHV", w_finger=2000, l=1000, fingers=8),
+        rppd.Rppd("rppd_p4", 4, form="parallel"),
+        rppd.Rppd("rppd_s16", 16),
     ]
 
 

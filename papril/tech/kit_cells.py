@@ -190,6 +190,52 @@ def tap_cell(layout, request):
     }
 
 
+# rppd: the kit's minimum body, its resistor marker and the pin shapes its PCell adds
+RPPD_MIN = 500
+POLYRES = (128, 0)
+METAL1_PIN = (8, 2)
+
+
+def rppd_cell(layout, request):
+    width, length = nm(request["w"]), nm(request["l"])
+    if min(width, length) < RPPD_MIN or width % 10 or length % 10:
+        fail(f"{request['name']}: rppd w and l must be {RPPD_MIN} nm or more on the 10 nm grid, "
+             f"not {width} x {length} nm")
+
+    # one straight body (b=0): the model counts a correction for every bend
+    pcell = kit_cell(layout, "rppd", {"w": f"{width / 1000:.3f}u", "l": f"{length / 1000:.3f}u", "b": 0})
+    cell = static_copy(layout, request["name"], pcell)
+
+    # unlabelled pin shapes inside a device cell serve no port, so they go
+    cell.shapes(layout.layer(*METAL1_PIN)).clear()
+    body = pya.Region(cell.begin_shapes_rec(layout.layer(*POLYRES))).merged()
+    pads = sorted(pya.Region(cell.begin_shapes_rec(layout.layer(*GDS["Metal1"]))).merged().each(),
+                  key=lambda polygon: polygon.bbox().bottom)
+    if body.count() != 1 or len(pads) != 2:
+        fail(f"{request['name']}: the kit's rppd gave {body.count()} bodies and {len(pads)} pads, not 1 and 2")
+    body, bottom, top = body.bbox(), pads[0].bbox(), pads[1].bbox()
+    if body.width() != width or body.height() != length:
+        fail(f"{request['name']}: the kit drew a {body.width()} x {body.height()} nm body for {width} x {length} nm")
+
+    bbox = cell.bbox()
+    cell.transform(pya.Trans(-bbox.left, -bbox.bottom))
+    dx, dy = -bbox.left, -bbox.bottom
+
+    def moved(b):
+        return [b.left + dx, b.bottom + dy, b.right + dx, b.top + dy]
+
+    return cell, {
+        "kind": "rppd",
+        "device": "rppd",
+        "w": width,
+        "l": length,
+        "body": moved(body),
+        "plus": moved(bottom),
+        "minus": moved(top),
+        "size": [bbox.width(), bbox.height()],
+    }
+
+
 def main(requests_path, outdir):
     try:
         with open(requests_path) as handle:
@@ -205,7 +251,7 @@ def main(requests_path, outdir):
         layout = pya.Layout()
         layout.technology_name = "sg13g2"
         layout.dbu = 0.001
-        builder = {"mos": mos_cell, "tap": tap_cell}.get(request["kind"])
+        builder = {"mos": mos_cell, "tap": tap_cell, "rppd": rppd_cell}.get(request["kind"])
         if builder is None:
             fail(f"unknown kind {request['kind']!r}")
         cell, info = builder(layout, request)

@@ -92,6 +92,10 @@ def native(info):
     elif info["kind"] == "tap":
         metal = info["metal"]
         pins["TAP"] = _pin([[metal[0], metal[1]], [metal[2], metal[3]]], "Metal1", "B")
+    elif info["kind"] == "rppd":
+        for name in ("plus", "minus"):
+            pad = info[name]
+            pins[name.upper()] = _pin([[pad[0], pad[1]], [pad[2], pad[3]]], "Metal1", name.upper())
     else:
         raise TemplateError(f"unknown kind {info['kind']!r}")
     template = laygo2.object.template.NativeInstanceTemplate(
@@ -112,6 +116,12 @@ def mos(device, w_finger, l, fingers, dummies=1, gates="bar"):
 
 def tap(device, w, l):
     request = {"kind": "tap", "device": device, "w": int(w), "l": int(l)}
+    return native(build([request])[0])
+
+
+def rppd(w, l):
+    """One straight rppd segment (b=0), PLUS at the bottom and MINUS at the top, lengths in nm."""
+    request = {"kind": "rppd", "device": "rppd", "w": int(w), "l": int(l)}
     return native(build([request])[0])
 
 
