@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from papril.ldo import netlist, sizing
-from papril.primitives import matched, mim, mos, power_array, ring
+from papril.primitives import matched, mim, mos, power_array, ring, rppd
 from papril.tech import export
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,6 +17,7 @@ GENERATORS = {
     matched.Cascode: matched,
     ring.GuardedMos: ring,
     mim.MimArray: mim,
+    rppd.Rppd: rppd,
 }
 
 
@@ -41,6 +42,8 @@ def primitives(pass_array):
         ring.GuardedMos("nwguard_p16", "n", w_finger=2000, l=450, fingers=16),
         mim.MimArray("cmim_2x2", units=4),
         mim.MimArray("cmim_6x6", units=36),
+        rppd.Rppd("rppd_p4", 4, form="parallel"),
+        rppd.Rppd("rppd_s16", 16),
     ]
 
 
