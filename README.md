@@ -79,6 +79,8 @@ converter is the one path to GDS for all of them.
 | nwguard_p16 | n-well guard ring | around pmosHV, 16 fingers of 2 um, L 0.45 um | laygo2, ring by coordinate |
 | cmim_2x2 | cap_cmim array | 4 units of 25 x 25 um (the LDO's unit) in 2 columns | laygo2 (kit cmim template), plates by coordinate |
 | cmim_6x6 | cap_cmim array | 36 units of 25 x 25 um in 6 columns | laygo2 (kit cmim template), plates by coordinate |
+| rppd_p4 | rppd array | 4 segments of 1 x 40 um (the divider's and Rb's segment) in parallel, one dummy each end | laygo2 (kit rppd template), Metal1 joins by coordinate |
+| rppd_s16 | rppd array | 16 segments of 1 x 40 um in series, one dummy each end | laygo2 (kit rppd template), Metal1 joins by coordinate |
 
 The MOS primitives have ports D, G, S and B; the power arrays have D, G and S with the body tied
 to the source by an ntap strip under every row. Source and drain of the power arrays reach
@@ -120,10 +122,20 @@ so an edge unit differs from an inner one only by its share of the perimeter ter
 model carries. The side may range from 2.4 um (under it the PCell's top plate breaks TM1.a) to
 75 um (MIM.g, 5,625 um2 a unit).
 
+An rppd array is a row of straight kit segments (b = 0, since the model adds a correction at each
+bend) on a 2 um pitch, the kit's own spacing at w = 1 um. In series the segments are joined head
+to tail on Metal1, alternately at the top and the bottom; in parallel one Metal1 bar joins every
+bottom (A) and one every top (B). Each dummy at the row's ends is tied at both heads to SUB, a
+ptap1 strip under the array, so that both LVS engines see it as a shorted device. signoff's LVS
+drops shorted dummies, and the kit's deck keeps them as one merged device on SUB, which the CDL
+then carries too. The kit's PCell raises a w or l under 0.5 um to 0.5 um with only a message, so
+the generator refuses such sizes.
+
 | cell type | ports |
 |---|---|
 | MOS in a guard ring | D, G, S, B (the ring) |
 | MIM array | TOP (top plate, on TopMetal1), BOT (bottom plate, on Metal5) |
+| rppd array | A, B, SUB (the substrate terminal, on the tap), all on Metal1 |
 
 ## Checks
 
@@ -190,8 +202,11 @@ doc/ldo_schematic.rst. The tables below are the primitives'.
 
 From `signoff run signoff/primitives.toml` (SIGNOFF PASS), `python -m papril.ldo.sizing`,
 tests/test_pass_extracted.py (`signoff extract`, then ngspice at ss_hot), `make kit-lvs` and
-`python -m papril.checks.centroid` on the six matched arrays, all run on 2026-12-23.
-The hand budget of the straps is 16% under the extracted figure; the pass current differs by 0.1%.
+`python -m papril.checks.centroid` on the six matched arrays, all run on 2026-12-23. The rows of
+the rings and the passive arrays come from the same commands and from `python -m papril.checks.ring`,
+tests/test_mim_extracted.py and papril.primitives.rppd.extracted_resistance, run on the build of
+commit 1854039. The hand budget of the straps is 16% under the extracted figure; the pass current
+differs by 0.1%.
 
 | figure | value |
 |---|---|
@@ -201,7 +216,14 @@ The hand budget of the straps is 16% under the extracted figure; the pass curren
 | the same, extracted: mean drop from port to device terminals over the current | 55.6 and 57.2 mOhm |
 | areas: mos_nf4, mos_pf16, parray_u8, parray_pass | 22.6, 59.5, 1,671, 6,161 um2 |
 | areas: abba_p2, abba_p8, mirror_n3, mirror_n8, cascode_n2, cascode_p8 | 210.0, 170.3, 193.7, 307.1, 72.6, 146.4 um2 |
+| areas: pguard_n4, pguard_n16, nwguard_p4, nwguard_p16 | 42.3, 94.7, 65.9, 132.0 um2 |
+| areas: cmim_2x2, cmim_6x6, rppd_p4, rppd_s16 | 3,510, 28,026, 493.4, 1,532.1 um2 |
 | centroid check, every matched array | the devices' centroids equal (0 nm apart) |
+| ring check, the four guard rings | one closed loop in Activ (0.48 um wide) and one in Metal1 (0.40 um) around the device, contacts on every side (18, 11, 18 and 11 on pguard_n4) |
+| cmim_6x6 by hand: 36 x (1.5 fF/um2 x 625 um2 + 0.04 fF/um x 100 um), cap_typ | 33.894 pF |
+| the same, extracted (C only), ngspice AC at 1 MHz, tt | 34.065 pF, +0.5% (129 fF of wiring between the plates) |
+| rppd_s16 by hand: 16 x (260 Ohm/sq x 40 sq + 2 x 35 Ohm um / 1 um), res_typ | 167.52 kOhm |
+| the same, extracted, ngspice op at tt | 165.55 kOhm, -1.2% (the kit's subcircuit and model widen each segment by 12 nm) |
 | kit KLayout LVS (`make kit-lvs`, CI run of commit a9744c1 on two cores) | all 10 cells match, 3.4 to 5.2 s a cell on two workers |
 
 ## Folders
