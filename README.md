@@ -232,7 +232,7 @@ differs by 0.1%.
 |---|---|
 | papril/tech | layers and rules, KLayout template builder, laygo2 grids and vias, GDS converter |
 | papril/primitives | one module per primitive |
-| papril/checks | our own checks: the centroid check, the kit's KLayout LVS runner |
+| papril/checks | our own checks: the centroid check, the ring-continuity check, the kit's KLayout LVS runner |
 | papril/ldo | hand sizing, budgets, booster rest table, netlist generator |
 | papril/measure | figures of the benches' waveforms |
 | benches | ngspice decks run by signoff |
