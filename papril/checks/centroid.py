@@ -9,15 +9,14 @@ TOLERANCE_NM.
 
     python -m papril.checks.centroid GDS [GDS ...] [--cell NAME]
 """
-import argparse
 import itertools
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as kdb
 
+from papril.checks import gds
 from papril.tech.layers import CUT_METALS, LAYERS, METALS, TEXT_DATATYPE
 
 # Our generators put every finger on the 10 nm grid, so a common-centroid array drawn right has
@@ -66,23 +65,7 @@ def _net_name(net):
 
 def read_fingers(path, cell_name=None):
     """Every gate finger of a cell with its three nets, in nm."""
-    path = Path(path)
-    if not path.is_file():
-        raise CentroidError(f"{path}: no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CentroidError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    if cell_name:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise CentroidError(f"{path}: no cell {cell_name}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise CentroidError(f"{path}: {len(tops)} top cells; name one with --cell")
-        cell = tops[0]
+    layout, cell = gds.read_cell(path, cell_name, CentroidError)
 
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
 
@@ -182,23 +165,7 @@ def check(path, cell_name=None, tolerance=TOLERANCE_NM):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds", nargs="+")
-    parser.add_argument("--cell", help="cell to check in place of the top cell")
-    args = parser.parse_args(argv)
-    failed = 0
-    for path in args.gds:
-        print(path)
-        try:
-            passed, lines = check(path, args.cell)
-        except CentroidError as error:
-            print(f"FAIL {error}")
-            failed += 1
-            continue
-        print("\n".join(lines))
-        failed += not passed
-    print(f"centroid: {len(args.gds) - failed} of {len(args.gds)} cells pass")
-    return 1 if failed else 0
+    return gds.main(argv, "centroid", __doc__.splitlines()[0], check, CentroidError)
 
 
 if __name__ == "__main__":

@@ -7,13 +7,12 @@ one database unit opens a loop, so there is no tolerance to set.
 
     python -m papril.checks.ring GDS [GDS ...] [--cell NAME]
 """
-import argparse
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as kdb
 
+from papril.checks import gds
 from papril.tech.layers import LAYERS
 
 SIDES = ["bottom", "right", "top", "left"]
@@ -59,23 +58,7 @@ def um(box):
 
 def read(path, cell_name=None):
     """Merged regions of the layers the check reads, flattened from the cell."""
-    path = Path(path)
-    if not path.is_file():
-        raise RingError(f"{path}: no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    if cell_name:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise RingError(f"{path}: no cell {cell_name}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise RingError(f"{path}: {len(tops)} top cells; name one with --cell")
-        cell = tops[0]
+    layout, cell = gds.read_cell(path, cell_name, RingError)
     # every length in nm below, whatever the file's database unit
     scale = kdb.ICplxTrans(layout.dbu * 1000)
     regions = {}
@@ -173,23 +156,7 @@ def check(path, cell_name=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds", nargs="+")
-    parser.add_argument("--cell", help="cell to check in place of the top cell")
-    args = parser.parse_args(argv)
-    failed = 0
-    for path in args.gds:
-        print(path)
-        try:
-            passed, lines = check(path, args.cell)
-        except RingError as error:
-            print(f"FAIL {error}")
-            failed += 1
-            continue
-        print("\n".join(lines))
-        failed += not passed
-    print(f"ring: {len(args.gds) - failed} of {len(args.gds)} cells pass")
-    return 1 if failed else 0
+    return gds.main(argv, "ring", __doc__.splitlines()[0], check, RingError)
 
 
 if __name__ == "__main__":
