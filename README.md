@@ -224,7 +224,7 @@ differs by 0.1%.
 | the same, extracted (C only), ngspice AC at 1 MHz, tt | 34.065 pF, +0.5% (129 fF of wiring between the plates) |
 | rppd_s16 by hand: 16 x (260 Ohm/sq x 40 sq + 2 x 35 Ohm um / 1 um), res_typ | 167.52 kOhm |
 | the same, extracted, ngspice op at tt | 165.55 kOhm, -1.2% (the kit's subcircuit and model widen each segment by 12 nm) |
-| kit KLayout LVS (`make kit-lvs`, CI run of commit a9744c1 on two cores) | all 10 cells match, 3.4 to 5.2 s a cell on two workers |
+| kit KLayout LVS (`make kit-lvs`, CI run of commit 05ed2d7 on two cores) | all 18 cells match, 3.0 to 4.3 s a cell on two workers |
 
 ## Folders
 
