@@ -1,6 +1,7 @@
 import pytest
 import klayout.db as kdb
 
+from papril.checks import ring as ring_check
 from papril.primitives import ring
 from papril.tech import export
 from papril.tech.layers import layer
@@ -27,32 +28,17 @@ def test_guarded_mos_layout_and_schematic_agree(small):
     assert [line[1:4] for line in lines[1:]] == [["S", "S", "S"]] * 2
 
 
-def test_ring_is_one_frame_around_the_device(small):
-    _, design = small
-    activ = region(design, "Activ")
-    frames = [p for p in activ.each() if p.holes() == 1]
-    assert len(frames) == 1
-    hole = kdb.Region(frames[0].bbox()) - kdb.Region(frames[0])
-    inside = activ - kdb.Region(frames[0])
-    assert (inside - hole).is_empty()
-    # clearance from the template box (which holds the gate poly) to the ring
-    assert hole.bbox().left <= min(p.bbox().left for p in inside.each()) - ring.CLEARANCE
-    metal = region(design, "Metal1")
-    assert sum(p.holes() for p in metal.each()) == 1
-
-
-def test_contacts_on_every_side(small):
-    _, design = small
-    activ = region(design, "Activ")
-    frame = next(p for p in activ.each() if p.holes() == 1).bbox()
-    cuts = region(design, "Cont") & kdb.Region(frame)
-    cuts -= kdb.Region(frame.enlarged(-ring.ACTIV, -ring.ACTIV))
-    centres = [c.bbox().center() for c in cuts.each()]
-    near = ring.ACTIV
-    assert sum(c.y < frame.bottom + near for c in centres) > 5
-    assert sum(c.y > frame.top - near for c in centres) > 5
-    assert sum(c.x < frame.left + near for c in centres) >= 3
-    assert sum(c.x > frame.right - near for c in centres) >= 3
+# contacts by hand: (side - 2 x 480 corner - 160) // 400 + 1, on sides of 7.98 (p) or 8.68 um (n) and 5.2 um
+@pytest.mark.parametrize("kind, line, along", [("p", "  diffusion loop, p+: closed", 18),
+                                               ("n", "  diffusion loop, n+: closed", 19)])
+def test_drawn_ring_passes_the_ring_check(kind, line, along, tmp_path):
+    p = ring.GuardedMos(f"t_ring_{kind}", kind, 2000, 450, 4)
+    path = tmp_path / f"{p.name}.gds"
+    export.write_gds(ring.layout(p), path)
+    passed, lines = ring_check.check(path)
+    assert passed, lines
+    assert lines[0].startswith(line)
+    assert lines[2] == f"  contacts: bottom {along}, right 11, top {along}, left 11"
 
 
 def test_p_ring_has_pselect_and_n_ring_a_well():

@@ -36,6 +36,11 @@ def subckt(name, ports, lines):
     return f".subckt {name} {' '.join(ports)}\n{body}\n.ends {name}\n"
 
 
+def cdl_subckt(name, ports, lines):
+    body = "\n".join(lines)
+    return f".SUBCKT {name} {' '.join(ports)}\n{body}\n.ENDS {name}\n"
+
+
 @dataclass(frozen=True)
 class Device:
     """One kit MOS of a primitive's netlist; nets in the order drain, gate, source, body."""
@@ -59,5 +64,5 @@ def netlist(name, ports, devices, form="spice"):
     if form == "spice":
         return subckt(name, ports, [d.spice() for d in devices])
     if form == "cdl":
-        return f".SUBCKT {name} {' '.join(ports)}\n" + "\n".join(d.cdl() for d in devices) + f"\n.ENDS {name}\n"
+        return cdl_subckt(name, ports, [d.cdl() for d in devices])
     raise ValueError(f"unknown netlist form {form!r}")

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import laygo2
 
 from papril.ldo.sizing import CAP_SIDE
-from papril.primitives.common import port, rect, subckt, um
+from papril.primitives.common import cdl_subckt, port, rect, subckt, um
 from papril.tech import grids, templates
 
 PORTS = ["TOP", "BOT"]
@@ -59,7 +59,7 @@ def spice(p: MimArray):
 
 def cdl(p: MimArray):
     # the kit's KLayout LVS reads a MIM unit as a C line with the model after the nets
-    return f".SUBCKT {p.name} {' '.join(PORTS)}\n" + "\n".join(lines(p, "cdl")) + f"\n.ENDS {p.name}\n"
+    return cdl_subckt(p.name, PORTS, lines(p, "cdl"))
 
 
 def slots(p: MimArray):

@@ -6,7 +6,7 @@ from pathlib import Path
 import laygo2
 
 from papril.ldo import sizing
-from papril.primitives.common import port, rect, subckt, um
+from papril.primitives.common import cdl_subckt, port, rect, subckt, um
 from papril.tech import grids, templates
 
 PORTS = ["A", "B", "SUB"]
@@ -72,7 +72,7 @@ def cdl(p: Rppd):
     # the kit's LVS reads a poly resistor as R with the substrate net third and the model after it
     lines = [f"RR{k} {a} {b} SUB rppd {_size(p)}" for k, (a, b) in enumerate(nodes(p))]
     lines += [f"RD{k} SUB SUB SUB rppd {_size(p)}" for k in range(2 * p.dummies)]
-    return f".SUBCKT {p.name} {' '.join(PORTS)}\n" + "\n".join(lines) + f"\n.ENDS {p.name}\n"
+    return cdl_subckt(p.name, PORTS, lines)
 
 
 def _box(pin):

@@ -96,6 +96,10 @@ def native(info):
         for name in ("plus", "minus"):
             pad = info[name]
             pins[name.upper()] = _pin([[pad[0], pad[1]], [pad[2], pad[3]]], "Metal1", name.upper())
+    elif info["kind"] == "cmim":
+        top, bottom = info["top"], info["metal5"]
+        pins["TOP"] = _pin([[top[0], top[1]], [top[2], top[3]]], "TopMetal1", "TOP")
+        pins["BOT"] = _pin([[bottom[0], bottom[1]], [bottom[2], bottom[3]]], "Metal5", "BOT")
     else:
         raise TemplateError(f"unknown kind {info['kind']!r}")
     template = laygo2.object.template.NativeInstanceTemplate(
@@ -132,11 +136,4 @@ def gds_path(name):
 def cmim(side):
     """A square cap_cmim unit of the given side in nm, pinned on its top plate and bottom plate."""
     request = {"kind": "cmim", "device": "cmim", "w": int(side), "l": int(side)}
-    info = build([request])[0]
-    top, bottom = info["top"], info["metal5"]
-    pins = {"TOP": _pin([[top[0], top[1]], [top[2], top[3]]], "TopMetal1", "TOP"),
-            "BOT": _pin([[bottom[0], bottom[1]], [bottom[2], bottom[3]]], "Metal5", "BOT")}
-    template = laygo2.object.template.NativeInstanceTemplate(
-        libname=LIBRARY, cellname=info["name"], bbox=[[0, 0], [int(info["size"][0]), int(info["size"][1])]], pins=pins)
-    template.info = info
-    return template
+    return native(build([request])[0])
