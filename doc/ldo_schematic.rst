@@ -5,7 +5,7 @@ The LDO exists so far as a schematic. papril/ldo/sizing.py sizes every part and
 papril/ldo/netlist.py writes views/ldo.spice from it. This page describes the circuit, where it
 sits at its corners, and what the six benches give on it. Every figure below comes from
 ``signoff run signoff/ldo.toml`` on the schematic netlist at commit 48ea579 with the dc bench of
-the commit after it (2026-12-23), or from ``python -m papril.ldo.sizing`` at the same commit where a
+the commit after it (2026-12-23), or from ``python -m papril.ldo.report`` at the same commit where a
 budget is quoted.
 
 Circuit

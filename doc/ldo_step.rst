@@ -236,7 +236,7 @@ MF1 only conducts once vpg rises a threshold above va, which never happens while
 The hand budgets and the closed form
 ------------------------------------
 
-``python -m papril.ldo.sizing`` prints the charge budget of each edge against 30 pC, the charge
+``python -m papril.ldo.report`` prints the charge budget of each edge against 30 pC, the charge
 that 150 mV on 200 pF allows. At 7bdea5e it gives:
 
 .. list-table::

@@ -1,9 +1,11 @@
 import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from papril.ldo import sizing
+from papril.ldo import report, sizing
 from papril.primitives import power_array
 
 CASES = Path(__file__).parent / "cases"
@@ -71,7 +73,7 @@ def test_forced_size_under_limit_is_miss(tmp_path, capsys):
     assert not figures.meets
     with pytest.raises(sizing.SizingError, match="under 110 mA"):
         sizing.pass_device(rows=5, rundir=tmp_path)
-    assert sizing.main(["--rows", "5", "--rundir", str(tmp_path), "--pass-only"]) == 1
+    assert report.main(["--rows", "5", "--rundir", str(tmp_path), "--pass-only"]) == 1
     assert "MISS" in capsys.readouterr().out
 
 
@@ -256,3 +258,12 @@ def test_parse_values_reads_each_name():
 def test_parse_values_bad_output_raises(text):
     with pytest.raises(sizing.SizingError):
         sizing.parse_values(text, ["i(vout)", "v(xp.s__a)"])
+
+
+def test_sizing_imports_no_report():
+    # the reports import the design, never the reverse
+    code = ("import sys, papril.ldo.sizing; "
+            "print(sorted(m for m in sys.modules if m.startswith('papril.ldo.')))")
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True,
+                            cwd=Path(__file__).resolve().parents[1])
+    assert result.stdout.strip() == "['papril.ldo.sizing']"

@@ -22,7 +22,7 @@ export needs gdspy and drops instance transforms, so it is not used.
 | `make study` | step and dc runs of netlist copies with the CCDB, the PFA or the boosters cut, at tt and ss_hot |
 | `make views` | rebuilds and copies the LDO netlist to views/ldo.spice; commit it after a change of the sizing |
 | `make lock` | copies the locked specification from ../shared/lock; commit the copy |
-| `python -m papril.ldo.sizing` | the hand sizing: the pass device, the budgets of every part at each corner, and the boosters' rest gm with 0, 3 and 4.5 sigma offsets |
+| `python -m papril.ldo.report` | the hand sizing: the pass device, the budgets of every part at each corner, and the boosters' rest gm with 0, 3 and 4.5 sigma offsets |
 | `signoff sim signoff/ldo.toml BENCH --schematic` | one bench on the schematic at the three corners, while designing |
 
 CI runs `bash .ci/run` on a fresh clone: it installs what it uses (Debian packages where missing,
@@ -200,7 +200,7 @@ still converges and prints a failing figure.
 The LDO's schematic results at the three corners, and what they mean, are in
 doc/ldo_schematic.rst. The tables below are the primitives'.
 
-From `signoff run signoff/primitives.toml` (SIGNOFF PASS), `python -m papril.ldo.sizing`,
+From `signoff run signoff/primitives.toml` (SIGNOFF PASS), `python -m papril.ldo.report`,
 tests/test_pass_extracted.py (`signoff extract`, then ngspice at ss_hot), `make kit-lvs` and
 `python -m papril.checks.centroid` on the six matched arrays, all run on 2026-12-23. The rows of
 the rings and the passive arrays come from the same commands and from `python -m papril.checks.ring`,
