@@ -58,6 +58,32 @@ def test_startup_either_side_of_50us(tmp_path, capsys, time_us):
     assert (printed["startup_us"] <= 50) == (time_us < 50)
 
 
+def test_startup_under_50us_settles_in_the_shortest_trace(tmp_path, capsys):
+    # 49 us leaves 11 us of a 60 us trace, more than the 10 us hold
+    write_case(tmp_path, charging(5e-6, 44e-6 / math.log(100)), end=60e-6)
+    code, printed, err = run(tmp_path, capsys)
+    assert code == 0, err
+    assert printed["startup_us"] == pytest.approx(49, abs=1e-3)
+    assert printed["startup_settled"] == 1
+
+
+@pytest.mark.parametrize("frequency", [2e6, 100e3])
+def test_oscillation_that_ends_inside_the_band_fails_the_limit(tmp_path, capsys, frequency):
+    # 50 mV around the target from 20 us on, with the last sample on the target
+    def vout(time):
+        values = charging(5e-6, 2e-6)(time)
+        tail = time >= 20e-6
+        values[tail] = TARGET + 0.05 * np.sin(2 * np.pi * frequency * (time[tail] - END))
+        return values
+
+    write_case(tmp_path, vout)
+    code, printed, err = run(tmp_path, capsys)
+    assert code == 0, err
+    assert printed["startup_settled"] == 0
+    assert printed["startup_us"] == pytest.approx(END * 1e6)
+    assert "for the last 10 us" in err
+
+
 @pytest.mark.parametrize("vout", [
     lambda time: np.zeros_like(time),
     lambda time: np.interp(time, [0, RAMP], [0, 3.28]),

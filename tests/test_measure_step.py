@@ -181,6 +181,21 @@ def test_unsettled_edge_reads_lower_bound_and_succeeds(tmp_path, capsys):
     assert "lower bound" in err
 
 
+def test_oscillation_that_ends_inside_the_band_is_not_settled(tmp_path, capsys):
+    # 50 mV at 2 MHz around vout1 to the end of the trace, whose last sample falls on vout1
+    time, values = quiet_rise()
+    tail = time >= PEAK_TIME
+    values[tail] = VOUT1 + 0.05 * np.sin(2 * np.pi * 2e6 * (time[tail] - END))
+    assert abs(values[-1] - VOUT1) < 1e-9
+    write_case(tmp_path, (time, values), quiet_fall())
+    code, printed, err = run(tmp_path, capsys)
+    assert code == 0, err
+    assert printed["rise_settled"] == 0
+    assert printed["rise_recovery_us"] == pytest.approx((END - EDGE_START) * 1e6, abs=1e-6)
+    assert printed["recovery_us"] > 1
+    assert "lower bound" in err
+
+
 # inputs that cannot be judged
 
 @pytest.mark.parametrize("offset, fails", [(0.5e-3, False), (1.5e-3, True)])

@@ -28,10 +28,13 @@ def measure(folder, args):
         raise data.MeasureError(f"{table.path}: the trace ends at {time[-1]:.4g} s, "
                                 f"before {args.min_length:.4g} s")
 
-    startup, settled = trace.settling(time, vout, args.target, args.band * args.target)
+    # A 10 us hold is what a start-up within the 50 us limit always has in a 60 us trace.
+    hold = 10e-6
+    startup, settled = trace.settling(time, vout, args.target, args.band * args.target, hold=hold)
     if not settled:
-        print(f"VOUT ends at {vout[-1]:.6g} V with VIN at {vin[-1]:.6g} V, outside "
-              f"{args.target:g} V +- {args.band:.2%}", file=sys.stderr)
+        print(f"VOUT ends at {vout[-1]:.6g} V with VIN at {vin[-1]:.6g} V and is not within "
+              f"{args.target:g} V +- {args.band:.2%} for the last {hold * 1e6:g} us of the trace",
+              file=sys.stderr)
     return {"startup_us": startup * 1e6, "startup_settled": int(settled)}
 
 

@@ -60,10 +60,13 @@ def edge(table, prefix, start, final, args):
     figures = {name: max(value, 0.0) * 1e3 for name, value in (excursion, ring_back)}
 
     # recovery
-    recovery, settled = trace.settling(time, vout, final, args.band * abs(final), args.edge_start)
+    # The 1 us hold equals the recovery limit and leaves 3 us of the tail spare. It catches
+    # ringing through the band faster than 1 MHz that happens to end on an inside sample.
+    hold = 1e-6
+    recovery, settled = trace.settling(time, vout, final, args.band * abs(final), args.edge_start, hold)
     if not settled:
-        print(f"{prefix}: VOUT ends at {vout[-1]:.6g} V, outside {final:.6g} V +- {args.band:.2%}; "
-              "the recovery is a lower bound", file=sys.stderr)
+        print(f"{prefix}: VOUT ends at {vout[-1]:.6g} V and is not within {final:.6g} V +- {args.band:.2%} "
+              f"for the last {hold * 1e6:g} us of the trace; the recovery is a lower bound", file=sys.stderr)
     figures[f"{prefix}_recovery_us"] = recovery * 1e6
     figures[f"{prefix}_settled"] = int(settled)
 
