@@ -152,8 +152,9 @@ signoff/pending with the rule the part must keep.
        each edge, run the trace well past 1 us, and fail a trace that ends unsettled.
      - The step bench runs each edge from the operating point of its starting load and 4.2 us
        past it. tests/test_measure_step.py: a slow tail read against the DC value, an edge that
-       starts unsettled fails, and a trace that ends outside the band prints a failing lower
-       bound.
+       starts unsettled fails, and a trace that ends outside the band, or has not stayed inside
+       it for the last 1 us, prints a failing lower bound (tests/test_trace.py holds a 2 MHz
+       oscillation whose last sample lands inside the band).
    * - 12
      - The startup figure is the time to stay within 1% of VOUT's own final value, so an output
        latched at VIN (3.6 V) or dead at 0 V passes the row.

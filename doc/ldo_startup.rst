@@ -57,8 +57,9 @@ The start-up benches
      - figure
    * - startup
      - VIN from 0 to the corner supply in 10 us, zero load, 200 pF, the initial point solved
-     - startup_us, the time until VOUT stays within 1% of 2.5 V; an output that ends outside the
-       band prints the trace length (80 us), which fails the 50 us row
+     - startup_us, the time until VOUT stays within 1% of 2.5 V; an output that has not stayed in
+       the band for the last 10 us of the trace prints the trace length (80 us), which fails the
+       50 us row
    * - startup_slow
      - VIN from 0 to the corner supply in 10 ms, zero load, 200 pF, the bias nodes (vbn, vbp, vr,
        oa, oat, ibea, su) set to 0 V by ``.ic``

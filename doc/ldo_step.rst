@@ -17,7 +17,9 @@ point at 0 mA and the falling edge from the one at 100 mA. The edge starts at 0.
 edge against the DC value of its starting load and the ring-back and recovery against the DC value
 of its final load, both from the operating points of the same run. An edge that does not start
 within 1 mV of its DC value fails the run, and an edge whose trace ends outside the 1% band prints
-its recovery as a lower bound with ``settled = 0``. The measurement tests cover a synthetic slow
+its recovery as a lower bound with ``settled = 0``. An edge counts as settled only when VOUT has
+stayed within the 1% band for at least the last 1 us of its trace, so ringing that happens to end
+on a sample inside the band also reads as unsettled. The measurement tests cover a synthetic slow
 tail that enters the band late, an output that never leaves the band, an unsettled start, both
 orders of the longer recovery and a trace that ends early.
 

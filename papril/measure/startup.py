@@ -12,9 +12,10 @@ def measure(folder, args):
     """Figures of startup.dat (time from the ramp start at 0, v(vout), v(vin)):
 
         startup_us       from t = 0 until VOUT enters and stays within band x target of target;
-                         the trace length when VOUT ends outside that band
-        startup_settled  1, or 0 when VOUT ends outside the band (dead, latched near VIN or
-                         settled elsewhere); the run still succeeds
+                         the trace length when VOUT has not stayed within that band for the
+                         last 10 us
+        startup_settled  1, or 0 when it has not (dead, latched near VIN, settled elsewhere or
+                         oscillating); the run still succeeds
 
     The band is around the target, not the final value, so an output that settles elsewhere
     fails. Fails when the trace is shorter than --min-length, since an unsettled output reads

@@ -28,8 +28,9 @@ def edge(table, prefix, start, final, args):
 
         PREFIX_recovery_us  from the edge start until VOUT enters and stays within band x |final|
                             of final, 0 if it never leaves; the last exit is interpolated
-        PREFIX_settled      1, or 0 when the trace ends outside the band: the recovery then reads
-                            the lower bound (trace end - edge start), and the run still succeeds
+        PREFIX_settled      1 when VOUT stays within the band for at least the last 1 us of the
+                            trace, else 0: the recovery then reads the lower bound (trace end -
+                            edge start), and the run still succeeds
         PREFIX_COLUMN_at_Nns  each further column at 0, 5, 10 and 20 ns after the edge start
 
     Fails when any sample before the edge start lies more than start-tolerance from start, or
