@@ -70,15 +70,8 @@ def whole(design, tmp_path_factory):
     return runs
 
 
-# Listed miss: at ff, 125 C, 3.6 V and 0 mA the output rises out of regulation, the overshoot
-# detector fires and its sink holds the output with about 290 uA more pass current. The hand
-# level shifter has no such sink, so its vpg reads 46 mV high there.
-SHUNT_AT_FF_HOT = pytest.mark.xfail(strict=True, reason="the overshoot sink shunts the output at ff_hot, 0 mA")
-
-
 @pytest.mark.parametrize("corner, load", [
-    ("tt", 0.0), ("tt", 0.1), ("ss_hot", 0.0), ("ss_hot", 0.1), ("ff_cold", 0.0),
-    pytest.param("ff_hot", 0.0, marks=SHUNT_AT_FF_HOT),
+    ("tt", 0.0), ("tt", 0.1), ("ss_hot", 0.0), ("ss_hot", 0.1), ("ff_cold", 0.0), ("ff_hot", 0.0),
 ])
 def test_level_shifter_matches_whole_ldo(bench, whole, corner, load):
     shift = bench.shift(EXTREME.get(corner) or sizing.CORNERS[corner], load)
@@ -102,17 +95,21 @@ def test_headroom_rows_at_every_extreme(rows):
             assert (row.limit, row.bound) == (0.100, "min")
 
 
-def test_ff_hot_misses_headroom(rows):
-    va = find(rows, "headroom", "ff_hot", "VA").value
-    margin = find(rows, "headroom", "ff_hot", "M1 margin")
-    assert va > sizing.VOUT
-    assert margin.meets is False
-    assert margin.value < 0
+@pytest.mark.parametrize("corner", ["ff_hot", "ff_hot_wcs", "tt_hot"])
+def test_hot_light_load_keeps_m1_headroom(rows, corner):
+    assert find(rows, "headroom", corner, "M1 margin").meets is True
+    assert find(rows, "headroom", corner, "VA").value < sizing.VOUT - budgets.HEADROOM
 
 
-def test_margins_follow_from_the_shift(bench):
+def test_wcs_passives_lift_va_at_ff_hot(rows):
+    # every bias about 20% lower with wcs resistors, so MLS's VSG shrinks
+    bcs, wcs = (find(rows, "headroom", corner, "VA").value for corner in ("ff_hot", "ff_hot_wcs"))
+    assert 0.005 < wcs - bcs < 0.06
+
+
+def test_margins_follow_from_the_shift(bench, design):
     shift = bench.shift(sizing.CORNERS["ff_cold"], 0.0)
-    assert shift.va == pytest.approx(shift.vpg - shift.vsg_mls)
+    assert shift.va == pytest.approx(shift.vpg - shift.vsg_mls - budgets.battery(design))
     assert shift.m1_margin == pytest.approx(sizing.VOUT - shift.va - shift.m1_vdsat)
     assert shift.tail_margin == pytest.approx(shift.va - shift.mt_vdsat)
     assert 0.05 < shift.m1_vdsat < 0.3 and 0.05 < shift.mt_vdsat < 0.3
@@ -121,6 +118,18 @@ def test_margins_follow_from_the_shift(bench):
 @pytest.mark.parametrize("value, meets", [(0.0999, False), (0.1001, True)])
 def test_margin_limit_either_side(value, meets):
     assert check(value, budgets.HEADROOM, "min").meets is meets
+
+
+def test_battery_by_hand(design):
+    # 5 uA into 12 segments against 10 uA into Rb's 12 segments, from VREF
+    assert budgets.battery(design) == pytest.approx(0.5 * 1.25 * 12 / 12, rel=1e-9)
+    assert budgets.battery(with_part(design, "MLS", g="va")) == 0.0
+
+
+@pytest.mark.parametrize("name, change", [("RLS", {"b": "vb"}), ("MLSI", {"d": "vb"})])
+def test_battery_without_its_resistor_or_feed_raises(design, name, change):
+    with pytest.raises(sizing.SizingError, match="neither va nor fed"):
+        budgets.battery(with_part(design, name, **change))
 
 
 def test_mls_body_on_unknown_node_raises(design, tmp_path):
@@ -419,8 +428,8 @@ def test_report_has_every_budget(rows):
     misses = sum(1 for row in rows if row.meets is False)
     cells = [line for line in text.splitlines() if "checks meet" not in line]
     assert sum(line.count(" MISS") for line in cells) == misses
-    ff_hot = next(line for line in text.splitlines() if line.startswith("ff_hot"))
-    assert re.search(r" -0\.\d+ / 0\.100 MISS", ff_hot)
+    ff_hot = next(line for line in text.splitlines() if line.startswith("ff_hot "))
+    assert re.search(r" 0\.\d+ / 0\.100 meets", ff_hot)
 
 
 def test_report_row_without_limit():

@@ -43,7 +43,7 @@ RAMP = f"in {EDGE * 1e9:g} ns, loop delay {DELAY * 1e9:g} ns"
 TITLES = {
     "headroom": ("M1 and tail headroom at the level shifter's extremes",
                  f"pass device with its strap budget at VSD = VIN - {sizing.VOUT:g} V; I_MLS = MLSP + MRD, "
-                 "the PFA's few percent left out"),
+                 "the PFA's few percent left out; VA = VPG - VSG(MLS) - the battery RLS x MLSI"),
     "lowest VPG": ("lowest VPG at full load, MLS body as generated and on VIN for contrast",
                    f"VA,min = VDS,sat(MT) + {HEADROOM:g} V; pass current with straps at VSD = {sizing.VSD:g} V"),
     "rising edge": (f"rising edge, 0 to {sizing.LOAD * 1e3:g} mA {RAMP}",
@@ -291,8 +291,24 @@ def check(design):
     for name in NEEDED:
         part(design, name)
     mls = part(design, "MLS")
-    if mls.s != "vpg" or mls.g != "va":
-        raise sizing.SizingError(f"MLS runs from {mls.g} to {mls.s}, not from va to vpg")
+    if mls.s != "vpg":
+        raise sizing.SizingError(f"MLS runs from {mls.g} to {mls.s}, not to vpg")
+    battery(design)
+
+
+def battery(design):
+    """DC shift from va up to MLS's gate, in V: a current into the gate node through rppd segments
+    to va, ratiometric to Rb. 0 when MLS's gate is va itself."""
+    mls = part(design, "MLS")
+    if mls.g == "va":
+        return 0.0
+    resistors = [p for p in design.ldo.parts if isinstance(p, sizing.Resistor) and {p.a, p.b} == {mls.g, "va"}]
+    feeds = [p for p in on_vin(design.ldo, "VIN") if p.d == mls.g and p.current]
+    if len(resistors) != 1 or len(feeds) != 1:
+        raise sizing.SizingError(f"MLS's gate {mls.g} is neither va nor fed by one source through one "
+                                 f"resistor from va")
+    rb = part(design, "RB")
+    return feeds[0].current / sizing.I_REF * sizing.VREF * resistors[0].segments / rb.segments
 
 
 def supplies(design):
@@ -568,7 +584,7 @@ class Bench:
         body = None if mls.b == mls.s else node_voltage(mls.b, known)
         setups = [(mls, {"d": node_voltage(mls.d, known), "s": vpg, "b": body}, "g", vpg, vpg - corner.vin, i_mls)]
         (vsg_mls, _), = self.sweep(f"MLS at {corner.name}, {load * 1e3:g} mA", corner, tag + "_mls", setups)
-        va = vpg - vsg_mls
+        va = vpg - vsg_mls - battery(design)
 
         # M1 and MT saturation
         # M1 cannot carry its current with VA at or above VSENSE, so its drain stops VSD_FLOOR under
@@ -598,7 +614,8 @@ class Bench:
             voltages = {"d": node_voltage(copy.d, known), "g": va_min, "b": body}
             setups.append((copy, voltages, "s", va_min, va_min + corner.vin, i_mls))
         found = self.sweep(f"lowest VPG at {corner.name}", corner, f"lowest_{corner.name}", setups)
-        return {key: va_min + vsg for key, (vsg, _) in zip(copies, found)}
+        shift = battery(self.design)
+        return {key: va_min + shift + vsg for key, (vsg, _) in zip(copies, found)}
 
     def sweep(self, title, corner, tag, setups):
         """Swept parts, each (part, voltages, terminal, start, end, current): for each, how far the

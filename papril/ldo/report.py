@@ -25,15 +25,19 @@ def report(sizing):
                      f"{point.margin * 100:>+11.1f}% {verdict}")
     chosen = sizing.chosen
     status = "meets" if chosen.meets else "MISSES"
-    lines += [f"chosen {chosen.rows} rows, W {chosen.w_um:.0f} um, {chosen.strapped * 1e3:.2f} mA, {status} the limit",
-              ""]
+    lines.append(f"chosen {chosen.rows} rows, W {chosen.w_um:.0f} um, {chosen.strapped * 1e3:.2f} mA, {status} the limit")
+    used = sizing.used or chosen
+    if used.rows != chosen.rows:
+        lines.append(f"the LDO uses {used.rows} rows, W {used.w_um:.0f} um, {used.strapped * 1e3:.2f} mA, "
+                     f"for the level shifter's low end")
+    lines.append("")
 
-    lines.append(f"strap and via budget, {chosen.rows} rows")
+    lines.append(f"strap and via budget, {used.rows} rows")
     lines.append(f"{'level':<10} {'side':<4} {'mOhm':>8}")
     for level, side, ohms in sizing.budget:
         lines.append(f"{level:<10} {side:<4} {ohms * 1e3:>8.2f}")
-    lines.append(f"{'total':<10} {'S':<4} {chosen.source_ohms * 1e3:>8.2f}")
-    lines.append(f"{'total':<10} {'D':<4} {chosen.drain_ohms * 1e3:>8.2f}")
+    lines.append(f"{'total':<10} {'S':<4} {used.source_ohms * 1e3:>8.2f}")
+    lines.append(f"{'total':<10} {'D':<4} {used.drain_ohms * 1e3:>8.2f}")
     lines.append("")
 
     lines.append("chosen size at the other corners, same VSG and VSD")
@@ -57,8 +61,9 @@ def main(argv=None):
         if not args.pass_only:
             RUNS.mkdir(parents=True, exist_ok=True)
             with tempfile.TemporaryDirectory(prefix="budgets_", dir=RUNS) as scratch:
+                used = sizing.used or sizing.chosen
                 rows = budgets.budgets(design(sizing.array), args.rundir or scratch, straps=(
-                    sizing.chosen.source_ohms, sizing.chosen.drain_ohms))
+                    used.source_ohms, used.drain_ohms))
             print()
             print(budgets.report(rows))
             parts = design(sizing.array)

@@ -28,6 +28,9 @@ VSD = 0.45
 LOAD = 0.100
 LIMIT = 0.110
 MAX_ROWS = 16
+# Four rows over the six that the current needs raise vpg at ss_hot, 100 mA by 0.28 V, which
+# the level shifter's low end needs once the battery widens the shift at light load.
+WINDOW_ROWS = 10
 NGSPICE_TIMEOUT = 120
 
 
@@ -54,6 +57,8 @@ SIZING_CORNER = "ss_hot"
 # the level shifter's binding conditions: light load at fast and 3.6 V, full load at slow and 3.0 V
 EXTREMES = (
     (Corner("ff_hot", "mos_ff", 125, 3.6, "bcs"), 0.0),
+    (Corner("ff_hot_wcs", "mos_ff", 125, 3.6, "wcs"), 0.0),
+    (Corner("tt_hot", "mos_tt", 125, 3.6, "typ"), 0.0),
     (Corner("ff_cold", "mos_ff", -40, 3.6, "bcs"), 0.0),
     (Corner("ss_hot", "mos_ss", 125, 3.0, "wcs"), LOAD),
     (Corner("ss_cold", "mos_ss", -40, 3.0, "wcs"), LOAD),
@@ -89,10 +94,11 @@ class Sizing:
     points: tuple
     budget: tuple
     others: tuple
+    used: Point = None
 
     @property
     def meets(self):
-        return self.chosen.meets
+        return self.chosen.meets and (self.used is None or self.used.meets)
 
 
 # kit values
@@ -380,14 +386,17 @@ def size(rows=None, kit=KIT, itf=None, rundir=None):
     kit_values = read_kit(itf if itf is not None else kit_root(kit) / ITF)
     if rows is None:
         chosen, points = search(kit_values, rundir, kit)
+        used = chosen
+        if chosen.rows < WINDOW_ROWS:
+            used = evaluate(WINDOW_ROWS, kit_values, rundir, kit=kit)
     else:
-        chosen = evaluate(rows, kit_values, rundir, kit=kit)
+        used = chosen = evaluate(rows, kit_values, rundir, kit=kit)
         points = (chosen,)
-    array = power_array.PowerArray(NAME, chosen.rows)
+    array = power_array.PowerArray(NAME, used.rows)
     budget = tuple(power_array.resistance_budget(array, kit_values))
-    others = tuple(evaluate(chosen.rows, kit_values, rundir, corner=name, kit=kit)
+    others = tuple(evaluate(used.rows, kit_values, rundir, corner=name, kit=kit)
                    for name in CORNERS if name != SIZING_CORNER)
-    return Sizing(array, chosen, points, budget, others)
+    return Sizing(array, chosen, points, budget, others, used)
 
 
 def pass_device(rows=None, kit=KIT, itf=None, rundir=None):
@@ -411,7 +420,7 @@ P_UNIT = (8000, 2000, 1)
 
 SEGMENT = (1000, 40000)
 RD_SEGMENT = (500, 40000)
-RC_SEGMENT = (3000, 1000)
+RC_SEGMENT = (10000, 1000)
 CAP_SIDE = 25000
 
 # currents, counts and replica ratios
@@ -423,21 +432,21 @@ MLSP_REF = 15e-6
 RD_SEGMENTS = 4
 CD_UNITS = 2
 
-# A minimum pass current lowers VPG at zero load, which M1's headroom at ff, 3.6 V needs,
-# and raises the pass device's gm where the output pole is lowest.
-BLEED = 120e-6
+# minimum pass current, for the pass device's gm where the output pole is lowest
+BLEED = 100e-6
 
-# MRD, a 1/240 diode replica of the pass device on VPG, makes MLS sink a share of the load
-# current, so the VPG pole rises with load as the loop's crossover does.
-REPLICA_DIODE = 20000
+# MRD, a 1/667 diode replica of the pass device on VPG, makes MLS sink a share of the load
+# current, so the VPG pole rises with load as the loop's crossover does. Every uA of it also
+# widens MLS's VSG at full load, which the level shifter's low end pays for.
+REPLICA_DIODE = 12000
 REPLICA = 500
 
 # Miller compensation in two shares. Rc-Cc on va is what damps the fast loop, and every unit of
 # it is charge that va must move in a load step. Cb drives va through the common-gate MCG from
 # the low-impedance node cy, so va slews past it; its branch runs at 1.25 uA to keep MCG's gm well
 # under M1's, since on its own it gives no phase lead at the fast loop's crossover.
-CC_UNITS = 50
-RC_SEGMENTS = 2
+CC_UNITS = 70
+RC_SEGMENTS = 1
 CB_UNITS = 80
 BUFFER_BIAS = 1.25e-6
 CP_UNITS = 35
@@ -448,6 +457,17 @@ CP_UNITS = 35
 # tripped, rd fires an output sink, MLSP's boost and a va pull-up, all off at rest.
 TRIP = 3.75e-6
 TRIP_CCDB_FINGERS = 8
+
+# Level shifter. MLS's gate sits a battery above va: MLSI drives 5 uA through RLS to va, where
+# MLSR takes it back, so the shift is VSG(MLS) + 0.625 V, ratiometric to Rb, and CLS carries va's
+# swing to the gate. The battery lowers va at light load, where M1 needs its headroom (ff, 125 C,
+# 3.6 V), and the wide MLS and the larger pass device give the full-load end its room back.
+LEVEL_SEGMENTS = 12
+LEVEL_CURRENT = 5e-6
+LEVEL_UNITS = 12
+MLS_FINGERS = 48
+MLSP_UNITS = 8
+M1_FINGERS = 8
 
 
 @dataclass(frozen=True)
@@ -600,11 +620,11 @@ def ldo_cell(pass_array):
         Resistor("RL", "vfb", "VSS", DIVIDER_SEGMENTS, *SEGMENT),
 
         # LS FVF
-        Mos("M1", "p", "va", "vea", "VSENSE", "VSENSE", 80000, 500, 8, TAIL + 10 * CCDB_REST + BUFFER_BIAS),
+        Mos("M1", "p", "va", "vea", "VSENSE", "VSENSE", 10000 * M1_FINGERS, 500, M1_FINGERS, TAIL + 10 * CCDB_REST + BUFFER_BIAS),
         source("MT", "n", "va", TAIL),
         Mos("MTB", "n", "va", "vb", "VSS", "VSS", 80000, 2000, 20, 10 * CCDB_REST),
-        Mos("MLS", "p", "VSS", "va", "vpg", "vpg", 72000, 450, 8),
-        Mos("MLSP", "p", "vpg", "vbls", "VIN", "VIN", 64000, 2000, 8, 8 * MLSP_REF),
+        Mos("MLS", "p", "VSS", "vls", "vpg", "vpg", 9000 * MLS_FINGERS, 450, MLS_FINGERS),
+        Mos("MLSP", "p", "vpg", "vbls", "VIN", "VIN", 8000 * MLSP_UNITS, 2000, MLSP_UNITS, MLSP_UNITS * MLSP_REF),
         Mos("MLSB", "p", "vbls", "vbls", "VIN", "VIN", 8000, 2000, 1, MLSP_REF),
         source("MLSK", "n", "st", MLSP_REF),
         Mos("MSA", "n", "vbls", "vcs", "st", "VSS", 8000, 1000),
@@ -612,8 +632,15 @@ def ldo_cell(pass_array):
         Mos("MCSP", "p", "vcs", "vbp", "VIN", "VIN", 2000, 2000, 1, I_REF / 4),
         Mos("MRD", "p", "vpg", "vpg", "VIN", "VIN", REPLICA_DIODE, power_array.L, 2),
 
+        # level-shift battery
+        Mos("MLSI", "p", "vls", "vbp", "VIN", "VIN", round(P_UNIT[0] * LEVEL_CURRENT / I_REF), P_UNIT[1], 1,
+            LEVEL_CURRENT),
+        Resistor("RLS", "vls", "va", LEVEL_SEGMENTS, *SEGMENT),
+        source("MLSR", "n", "va", LEVEL_CURRENT),
+        Capacitor("CLS", "va", "vls", LEVEL_UNITS),
+
         # PFA
-        Mos("MF1", "p", "nf", "va", "vpg", "vpg", 2000, 1000),
+        Mos("MF1", "p", "nf", "vls", "vpg", "vpg", 2000, 1000),
         Mos("MF2", "n", "nf", "nf", "VSS", "VSS", 4000, 1000),
         Mos("MF3", "n", "vpg", "nf", "VSS", "VSS", 8000, 1000, 2),
         Mos("MF4", "n", "vpg", "nf", "st", "VSS", 4000, 1000),
@@ -641,7 +668,7 @@ def ldo_cell(pass_array):
         Capacitor("CG", "vcg", "VSS", 10),
 
         # overshoot detector
-        Mos("M1R", "p", "rd", "vea", "VSENSE", "VSENSE", 20000, 500, 2),
+        Mos("M1R", "p", "rd", "vea", "VSENSE", "VSENSE", 10000 * M1_FINGERS // 4, 500, M1_FINGERS // 4),
         source("MRK", "n", "rd", TRIP),
         Mos("MRKB", "n", "rd", "vb", "VSS", "VSS", 4000 * TRIP_CCDB_FINGERS, 2000, TRIP_CCDB_FINGERS),
         Mos("MRN", "n", "rd", "rd", "VSS", "VSS", 2000, 1000),
@@ -657,7 +684,7 @@ def ldo_cell(pass_array):
         # of mV under VSENSE; once a droop starves M1 under about 10 uA, sd falls, MSP lifts vb so
         # that MTB pulls va down while the output climbs back, and MSF lifts vfb so that the error
         # amplifier winds up less. Both are off at rest.
-        Mos("M1S", "p", "sd", "vea", "VSENSE", "VSENSE", 10000, 500, 1),
+        Mos("M1S", "p", "sd", "vea", "VSENSE", "VSENSE", 10000 * M1_FINGERS // 8, 500, M1_FINGERS // 8),
         source("MSK", "n", "sd", 1.25e-6),
         Mos("MSP", "p", "vb", "sd", "VSENSE", "VSENSE", 500, 10000, 1),
         Mos("MSF", "p", "vfb", "sd", "VSENSE", "VSENSE", 500, 20000, 1),
