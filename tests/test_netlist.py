@@ -62,7 +62,19 @@ def test_no_multiplier(text):
 def test_level_shifter_body_on_its_source(text):
     ldo = subcircuits(text)["ldo"]
     _, drain, gate, source, body, model, *_ = instance(ldo, "MLS")
-    assert (drain, gate, source, body, model) == ("VSS", "va", "vpg", "vpg", "sg13_hv_pmos")
+    assert (drain, gate, source, body, model) == ("VSS", "vls", "vpg", "vpg", "sg13_hv_pmos")
+
+
+def test_level_shifter_gate_on_its_battery(text):
+    ldo = subcircuits(text)["ldo"]
+    segments = [line.split() for line in ldo if line.startswith("XRLS")]
+    assert len(segments) == sizing.LEVEL_SEGMENTS
+    assert (segments[0][1], segments[-1][2]) == ("vls", "va")
+    assert all(a[2] == b[1] for a, b in zip(segments, segments[1:]))
+    assert instance(ldo, "MLSI")[1:4] == ["vls", "vbp", "VIN"]
+    assert instance(ldo, "MLSR")[1:4] == ["va", "vbn", "VSS"]
+    caps = [line.split()[1:3] for line in ldo if line.startswith("XCLS")]
+    assert caps == [["va", "vls"]] * sizing.LEVEL_UNITS
 
 
 def test_tail_split_into_fixed_and_boosted_parts(text):

@@ -36,7 +36,7 @@ def figures():
 def test_extracted_pass_current_matches_hand_sizing(measured, figures):
     current, _, _ = measured
     # the straps cost about 1% of the current, so both must agree far inside a factor of 2
-    assert current == pytest.approx(figures.chosen.strapped, rel=0.05)
+    assert current == pytest.approx(figures.used.strapped, rel=0.05)
     assert current >= sizing.LIMIT
 
 

@@ -26,10 +26,17 @@ def point(rows, strapped):
 
 def test_chosen_size_meets_limit(sized):
     array, figures = sized
-    assert array == power_array.PowerArray("parray_pass", figures.chosen.rows)
-    assert array.w == figures.chosen.rows * 800 * 1000
     assert figures.chosen.corner == "ss_hot"
     assert figures.chosen.strapped >= 0.110
+
+
+def test_ldo_uses_the_window_rows(sized):
+    array, figures = sized
+    rows = max(figures.chosen.rows, sizing.WINDOW_ROWS)
+    assert figures.used.rows == rows
+    assert array == power_array.PowerArray("parray_pass", rows)
+    assert array.w == rows * 800 * 1000
+    assert figures.used.strapped > figures.chosen.strapped
 
 
 def test_row_below_chosen_misses(sized):
@@ -44,25 +51,25 @@ def test_row_below_chosen_misses(sized):
 def test_straps_come_from_budget_and_cost_current(sized):
     array, figures = sized
     source, drain = sizing.strap_totals(figures.budget)
-    assert figures.chosen.source_ohms == pytest.approx(source)
-    assert figures.chosen.drain_ohms == pytest.approx(drain)
+    assert figures.used.source_ohms == pytest.approx(source)
+    assert figures.used.drain_ohms == pytest.approx(drain)
     assert source > 0 and drain > 0
-    assert figures.chosen.strapped < figures.chosen.bare
+    assert figures.used.strapped < figures.used.bare
 
 
 def test_other_corners_reported(sized):
     _, figures = sized
     assert [p.corner for p in figures.others] == ["tt", "ff_cold"]
-    assert all(p.rows == figures.chosen.rows for p in figures.others)
-    assert figures.others[0].strapped > figures.chosen.strapped
+    assert all(p.rows == figures.used.rows for p in figures.others)
+    assert figures.others[0].strapped > figures.used.strapped
 
 
 def test_split_fingers_agree_with_ng(sized, tmp_path):
     array, figures = sized
     bias = sizing.CORNERS["ss_hot"]
-    straps = (figures.chosen.source_ohms, figures.chosen.drain_ohms)
+    straps = (figures.used.source_ohms, figures.used.drain_ohms)
     split = sizing.pass_current(array, bias, *straps, tmp_path, split=True)
-    assert split == pytest.approx(figures.chosen.strapped, rel=0.02)
+    assert split == pytest.approx(figures.used.strapped, rel=0.02)
 
 
 # limit cases

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from papril.ldo import study
+from papril.ldo import sizing, study
 from papril.measure import data
 
 CORNER = "tt"
@@ -202,3 +202,22 @@ def test_ramp_without_mtb_fails(tmp_path):
     data.write(tmp_path / "rise.dat", "time", time, {"v(vout)": np.full_like(time, 2.5)})
     with pytest.raises(study.StudyError, match="no column i_mtb"):
         study.ramp(tmp_path / "rise.dat", 2.5)
+
+
+# patches from their generator
+
+@pytest.mark.parametrize("copy", ["ccdb_off", "pfa_off", "boosters_off"])
+def test_committed_patch_is_the_remade_one(copy):
+    assert study.remake(study.BUILT, copy) == (study.STUDIES / f"{copy}.patch").read_text()
+
+
+def test_ccdb_off_drops_every_cd_unit():
+    text = study.BUILT.read_text()
+    dropped = set(text.splitlines()) - set(study.edited(text, "ccdb_off").splitlines())
+    assert sorted(line.split()[0] for line in dropped) == [f"XCD{k}" for k in range(sizing.CD_UNITS)]
+
+
+def test_edit_of_a_missing_device_fails():
+    text = study.BUILT.read_text().replace("XMF1 ", "XMFX ")
+    with pytest.raises(study.StudyError, match="no MF1"):
+        study.edited(text, "pfa_off")

@@ -1,5 +1,6 @@
 """Load-step runs of the LDO with its CCDB, PFA or boosters cut, against the design."""
 import argparse
+import difflib
 import math
 import re
 import shutil
@@ -92,6 +93,51 @@ def apply_patch(netlist, patch, folder):
     if copy.read_text() == netlist.read_text():
         raise StudyError(f"{patch.name} left {netlist} unchanged")
     return copy
+
+
+# the edit each study copy makes: devices dropped, or devices with the gate tied to the source
+EDITS = {
+    "ccdb_off": ("drop", ("CD",)),
+    "pfa_off": ("gate to source", ("MF1",)),
+    "boosters_off": ("gate to source", ("MRS", "MRL", "MRV", "MSP", "MSF")),
+}
+
+
+def edited(text, copy):
+    """The netlist text with the study copy's edit; every named device must be found."""
+    action, names = EDITS[copy]
+    lines, found = [], set()
+    inside = False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = fields[1] == "ldo"
+        if inside and fields and fields[0].startswith("X"):
+            name = next((n for n in names if re.fullmatch(rf"X{n}\d*", fields[0]) and
+                         (action == "drop" or fields[0] == f"X{n}")), None)
+            if name:
+                found.add(name)
+                if action == "drop":
+                    continue
+                fields[2] = fields[3]
+                line = " ".join(fields)
+        lines.append(line)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise StudyError(f"{copy}: no {', '.join(missing)} in subcircuit ldo")
+    return "\n".join(lines) + "\n"
+
+
+def remake(netlist, copy):
+    """The study patch of copy against netlist, with the head of the committed patch kept."""
+    patch = STUDIES / f"{copy}.patch"
+    head = patch.read_text().split("--- a/", 1)[0] if patch.is_file() else ""
+    if not head.strip():
+        raise StudyError(f"{patch}: no description above the diff")
+    before = Path(netlist).read_text()
+    diff = difflib.unified_diff(before.splitlines(), edited(before, copy).splitlines(),
+                                f"a/{NETLIST}", f"b/{NETLIST}", lineterm="")
+    return head + "\n".join(diff) + "\n"
 
 
 def prepare(netlist, out, copies):
@@ -269,6 +315,7 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=1, help="signoff runs at once, each on one core")
     parser.add_argument("--probes", action="store_true", help="also print the rising edge's probes and ramp")
     parser.add_argument("--table-only", action="store_true", help="read the runs already in --out")
+    parser.add_argument("--remake", action="store_true", help="write the study patches again from --netlist")
     args = parser.parse_args(argv)
     copies = args.copies.split(",")
     corners = args.corners.split(",")
@@ -278,6 +325,11 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown copy {unknown[0]}; the copies are {', '.join(COPIES)}")
     try:
+        if args.remake:
+            for copy in copies:
+                if copy != "design":
+                    (STUDIES / f"{copy}.patch").write_text(remake(args.netlist, copy))
+            return 0
         found = study(args.netlist, args.out, copies, corners, args.jobs, not args.table_only)
         print(tables(found, copies, corners, args.probes))
     except StudyError as error:
