@@ -386,8 +386,8 @@ but at ss_hot with 0.96 us and 23.9 mV, 45.1 degrees at ff_cold 10 mA, 3 to 5 dB
 The kept design is attempt 4, in views/ldo.spice. Its recovery row is met on the schematic and
 holds in CI from now on.
 
-Attempts 2 to 4 add parts, so each was reviewed by someone with no part in it, working from the
-requirements and the plan. Their findings are 21 to 32 of Design review of the LDO plan. Those
+Attempts 2 to 4 add parts, so each had a separate review that started from the requirements and
+the plan alone, apart from the work on the attempt. Its findings are 21 to 32 of Design review of the LDO plan. Those
 that still hold for the kept design are the slow return of cy after a VIN ramp or an earlier edge,
 which costs the buffered share its gain on a later edge (findings 21 and 22), the overshoot
 detector firing at rest where M1 runs out of headroom at hot, 3.6 V and light load (27), the sink's
