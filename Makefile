@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)
 
 SOURCES := $(shell find papril -name '*.py')
 
-.PHONY: all build test kit-lvs signoff study views lock clean
+.PHONY: all build test kit-lvs signoff study bound views lock clean
 
 all: build signoff
 
@@ -35,6 +35,10 @@ signoff: build/built
 # step runs of the netlist with the CCDB, the PFA or the boosters cut, at tt and ss_hot
 study: build/built
 	$(PYTHON) -m papril.ldo.study --probes -j 2
+
+# ideal gate drivers on the pass device, and ideal pull-ups beside MLS, at tt and ss_hot
+bound: build/built
+	$(PYTHON) -m papril.ldo.bound -j 2
 
 # refresh the committed netlist after a change of the sizing
 views: build/built
