@@ -298,7 +298,7 @@ def falling_ldo_deck(netlist, copy, corner, rest, variant, current, delay, tag):
         f"BGATE VIN {gate} I=v(on)*{current:.6g}*{share}*min(max((v(VIN)-v({gate}))/{RAIL:g},0),1)",
     ]
     if variant == "va_lifted":
-        # Fed from VOUT, as M1 is, so that its current returns to VOUT through Cc; fed from VIN
+        # Fed from VOUT, as M1 is, so that its current returns to VOUT through Cc. Fed from VIN
         # it would charge VOUT through Cc and keep its own share on.
         lines.append(f"BSHIFT VOUT {shifter} I=v(on)*{current:.6g}*{share}"
                      f"*min(max(({rest.shifter0:.9g}-v({shifter}))/{RAIL:g},0),1)")
