@@ -231,7 +231,9 @@ def test_design_step_misses_plainly(rows):
 def test_c_vpg_counts_the_replicas(bench, rows):
     for corner in sizing.CORNERS.values():
         curve = bench.corner(corner).high
-        mp = curve.columns["@n.xpass.xm1.nsg13_hv_pmos[cgg]"]
+        mp = sum(curve.columns[f"@n.xpass.xm1.nsg13_hv_pmos[{q}]"] for q in ("cgg", "cgdol", "cgsol"))
+        overlap = curve.columns["@n.xpass.xm1.nsg13_hv_pmos[cgdol]"]
+        assert np.all((overlap > 0.5e-12) & (overlap < 3e-12))
         assert np.all(curve.columns["c_vpg"] > mp)
         assert 3e-12 < find(rows, "rising edge", corner.name, "C_VPG").value < 20e-12
 

@@ -35,6 +35,7 @@ STEPS = 2000
 TAIL_STEPS = 2000
 BISECTIONS = 32
 DRIVES = (1e-7, 1.0)
+GATE_CAPS = ("cgg", "cgdol", "cgsol")
 
 NEEDED = ("MT", "MTB", "M1", "MLS", "MLSP", "MBL", "RB", "RT", "RL", "CC", "CD",
           "MD1", "MD3", "MD4", "MR", "MZ")
@@ -48,7 +49,7 @@ TITLES = {
                    f"VA,min = VDS,sat(MT) + {HEADROOM:g} V; pass current with straps at VSD = {sizing.VSD:g} V"),
     "rising edge": (f"rising edge, 0 to {sizing.LOAD * 1e3:g} mA {RAMP}",
                     f"VA pull-down against MT and MTB at {PEAK_DEVIATION * 1e3:g} mV of droop, VPG following VA "
-                    "at tail / Cc; C_VPG = cgg of MP and of the replicas gated from vpg, largest over the edge, "
+                    "at tail / Cc; C_VPG = cgg + cgdol + cgsol of MP and of the replicas gated from vpg, largest over the edge, "
                     "junctions on vpg left out; "
                     f"a droop of {sizing.VOUT * 1e3:g} mV means the output collapses"),
     "falling edge": (f"falling edge, {sizing.LOAD * 1e3:g} to 0 mA {RAMP}",
@@ -523,8 +524,10 @@ class Bench:
         for up in ups:
             lines += netlist.lines(replace(up, d="VSS"))
 
-        cgg = f"@n.xpass.xm1.n{sizing.MODEL}[cgg]"
-        columns = ["i(vout)", cgg] + [op_name(r, q) for r in replicas for q in ("ids", "cgg")]
+        # the PSP model leaves the overlap capacitances out of cgg, about 30% of the gate charge
+        gate = [f"@n.xpass.xm1.n{sizing.MODEL}[{q}]" for q in GATE_CAPS]
+        cgg = gate[0]
+        columns = ["i(vout)", *gate] + [op_name(r, q) for r in replicas for q in ("ids", *GATE_CAPS)]
         scalars = ["i(vrefb)", "i(vsense)", op_name(md3, "cgg"),
                    *(f"@c.x{cap.name.lower()}0.c1[capacitance]" for cap in (cc, cd)),
                    *(op_name(up, "ids") for up in ups)]
@@ -543,7 +546,8 @@ class Bench:
             raise sizing.SizingError(f"Rb carries {i_ref!r} A at {corner.name}")
         high = self.curve(f"{tag}_high.dat", corner, columns, f"pass device at {corner.name}, VSD = VIN - VOUT")
         low = self.curve(f"{tag}_low.dat", corner, ["i(vout)"], f"pass device at {corner.name}, VSD = {sizing.VSD} V")
-        high.columns["c_vpg"] = high.columns[cgg] + sum(high.columns[op_name(r, "cgg")] for r in replicas)
+        high.columns["c_vpg"] = sum(high.columns[name] for name in gate) + sum(
+            high.columns[op_name(r, q)] for r in replicas for q in GATE_CAPS)
         return CornerData(
             corner=corner, scale=i_ref / sizing.I_REF, divider=-values["i(vsense)"],
             cc=cc.units * values[f"@c.x{cc.name.lower()}0.c1[capacitance]"],
