@@ -451,12 +451,12 @@ CB_UNITS = 80
 BUFFER_BIAS = 1.25e-6
 CP_UNITS = 35
 
-# Overshoot detector: M1R, a quarter of M1, against the trip sinks MRK and MRKB, which copy 3/8
-# of MT and 8/20 of MTB. The trip then stays near 1.5 times M1R's rest current at every corner
+# Overshoot detector: M1R, half of M1, against the trip sinks MRK and MRKB, which copy 3/4
+# of MT and 16/20 of MTB. The trip then stays near 1.5 times M1R's rest current at every corner
 # and follows the CCDB; a fixed trip sat within 3 sigma of M1R's rest current at ff_cold. Once
 # tripped, rd fires an output sink, MLSP's boost and a va pull-up, all off at rest.
-TRIP = 3.75e-6
-TRIP_CCDB_FINGERS = 8
+TRIP = 7.5e-6
+TRIP_CCDB_FINGERS = 16
 
 # Level shifter. MLS's gate sits a battery above va: MLSI drives 5 uA through RLS to va, where
 # MLSR takes it back, so the shift is VSG(MLS) + 0.625 V, ratiometric to Rb, and CLS carries va's
@@ -668,7 +668,7 @@ def ldo_cell(pass_array):
         Capacitor("CG", "vcg", "VSS", 10),
 
         # overshoot detector
-        Mos("M1R", "p", "rd", "vea", "VSENSE", "VSENSE", 10000 * M1_FINGERS // 4, 500, M1_FINGERS // 4),
+        Mos("M1R", "p", "rd", "vea", "VSENSE", "VSENSE", 10000 * M1_FINGERS // 2, 500, M1_FINGERS // 2),
         source("MRK", "n", "rd", TRIP),
         Mos("MRKB", "n", "rd", "vb", "VSS", "VSS", 4000 * TRIP_CCDB_FINGERS, 2000, TRIP_CCDB_FINGERS),
         Mos("MRN", "n", "rd", "rd", "VSS", "VSS", 2000, 1000),
