@@ -30,8 +30,8 @@ def row(corner, multiple, **ratios):
 # pair sigma
 
 def test_sigma_of_m1r_against_m1_by_hand(design):
-    # 20 x 0.5 um against 80 x 0.5 um at 4.5 mV um
-    assert boosters.sigma(design, "M1R", "M1") == pytest.approx(4.5e-3 * math.sqrt(1 / 10 + 1 / 40), rel=1e-9)
+    # 40 x 0.5 um against 80 x 0.5 um at 4.5 mV um
+    assert boosters.sigma(design, "M1R", "M1") == pytest.approx(4.5e-3 * math.sqrt(1 / 20 + 1 / 40), rel=1e-9)
 
 
 def test_sigma_of_mixed_kinds_fails(design):
@@ -109,7 +109,43 @@ def test_missing_garbled_or_dead_op_fails(design, tmp_path, monkeypatch, printed
         boosters.rest_gm(design, tmp_path)
 
 
+# rest currents
+
+def current_row(corner, multiple, noload):
+    return (corner, multiple, noload, {name: 0.0 for name in boosters.OFF_AT_REST})
+
+
+@pytest.mark.parametrize("noload, missed", [(500.1e-6, True), (499.9e-6, False)])
+def test_no_load_limit(noload, missed):
+    assert bool(boosters.current_misses([current_row("ff_cold", 4.5, noload)])) is missed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_every_no_load_miss_is_listed_in_either_order(order):
+    rows = [current_row("ff_cold", 4.5, 501e-6), current_row("tt", 4.5, 420e-6), current_row("ss_hot", 3.0, 520e-6)]
+    found = boosters.current_misses(rows[::order])
+    assert sorted(corner for corner, _, _ in found) == ["ff_cold", "ss_hot"]
+    text = boosters.report_currents(rows[::order])
+    assert text.count(" MISS") == 2 and "2 no-load currents over 500 uA" in text
+
+
+@pytest.mark.parametrize("printed", ["", "i(vin) = garbled\n", "i(vin) = 1e-4\n"])
+def test_missing_garbled_or_reversed_supply_current_fails(design, tmp_path, monkeypatch, printed):
+    names = "".join(f"@n.xdut.x{name.lower()}.nsg13_hv_{design.part(name).kind}mos[ids] = 0\n"
+                    for name in boosters.OFF_AT_REST)
+    monkeypatch.setattr(sizing, "run_ngspice", lambda text, rundir, tag, kit=sizing.KIT: printed + names)
+    with pytest.raises(sizing.SizingError):
+        boosters.rest_currents(design, tmp_path)
+
+
 # the design
+
+def test_no_load_current_holds_at_four_and_a_half_sigma(design, tmp_path):
+    rows = boosters.rest_currents(design, tmp_path)
+    assert len(rows) == 3 * len(boosters.SIGMAS)
+    assert boosters.current_misses(rows) == []
+    assert all(current < 1e-6 for _, _, _, currents in rows for current in currents.values())
+
 
 def test_boosters_stay_off_at_rest_at_four_and_a_half_sigma(rest):
     assert {(corner, multiple) for corner, multiple, _, _ in rest} == {

@@ -21,6 +21,7 @@ OFF_AT_REST = ("MRS", "MRL", "MRM", "MRV", "MSP", "MSF")
 CLASS_A = ("MTB", "MF3", "MF4")
 LIMIT = 0.05
 SIGMAS = (0.0, 3.0, 4.5)
+QUIESCENT = 500e-6
 
 
 def sigma(design, small, large):
@@ -79,6 +80,47 @@ def rest_gm(design, rundir):
     return rows
 
 
+def rest_currents(design, rundir):
+    """No-load current from VIN and the rest current of each off-at-rest device, per corner and
+    offset, on the offset copy."""
+    rows = []
+    for corner in sizing.CORNERS.values():
+        for multiple in SIGMAS:
+            lines = budgets.header(f"rest currents at {corner.name}", corner)
+            lines += [offset_text(design, multiple), f"VREF VREF 0 {sizing.VREF}",
+                      "XDUT VIN VOUT VOUT VREF VSS ldo"]
+            parts = [design.part(name) for name in OFF_AT_REST]
+            names = ["i(vin)"] + [f"@n.xdut.x{part.name.lower()}.n{part.model}[ids]" for part in parts]
+            lines += budgets.control("op", f"print {' '.join(names)}")
+            tag = f"currents_{corner.name}_{multiple:g}"
+            values = sizing.parse_values(sizing.run_ngspice("\n".join(lines) + "\n", rundir, tag), names)
+            noload = -values["i(vin)"]
+            if not noload > 0:
+                raise sizing.SizingError(f"no current from VIN at {corner.name}: {noload}")
+            currents = {part.name: abs(values[key]) for part, key in zip(parts, names[1:])}
+            rows.append((corner.name, multiple, noload, currents))
+    return rows
+
+
+def current_misses(rows):
+    return [(corner, multiple, noload) for corner, multiple, noload, _ in rows if not noload <= QUIESCENT]
+
+
+def report_currents(rows):
+    lines = [f"no-load current with the same offsets, against {QUIESCENT * 1e6:.0f} uA, and the rest current "
+             "of each off-at-rest device (nA)",
+             f"{'corner':8s} {'sigma':>5s} {'no-load uA':>10s} {'margin uA':>9s} " +
+             " ".join(f"{name:>7s}" for name in OFF_AT_REST)]
+    for corner, multiple, noload, currents in rows:
+        cells = [f"{currents[name] * 1e9:7.2f}" for name in OFF_AT_REST]
+        lines.append(f"{corner:8s} {multiple:5.1f} {noload * 1e6:10.1f} {(QUIESCENT - noload) * 1e6:9.1f} " +
+                     " ".join(cells))
+    found = current_misses(rows)
+    lines.append(f"{len(found)} no-load currents over {QUIESCENT * 1e6:.0f} uA" + "".join(
+        f"; {noload * 1e6:.1f} uA at {corner}, {multiple:g} sigma MISS" for corner, multiple, noload in found))
+    return "\n".join(lines)
+
+
 def misses(rows):
     return [(corner, multiple, name, ratio) for corner, multiple, _, ratios in rows
             for name, ratio in ratios.items() if name in OFF_AT_REST and not ratio < LIMIT]
@@ -103,11 +145,14 @@ def main(argv=None):
     try:
         design = sizing.design(sizing.pass_device()[0])
         rows = rest_gm(design, ROOT / "build" / "sizing" / "boosters")
+        currents = rest_currents(design, ROOT / "build" / "sizing" / "boosters")
     except sizing.SizingError as error:
         print(f"boosters failed: {error}", file=sys.stderr)
         return 2
     print(report(rows, design))
-    return 1 if misses(rows) else 0
+    print()
+    print(report_currents(currents))
+    return 1 if misses(rows) or current_misses(currents) else 0
 
 
 if __name__ == "__main__":

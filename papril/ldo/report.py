@@ -69,8 +69,11 @@ def main(argv=None):
             parts = design(sizing.array)
             with tempfile.TemporaryDirectory(prefix="boosters_", dir=RUNS) as scratch:
                 rest = boosters.rest_gm(parts, args.rundir or scratch)
+                currents = boosters.rest_currents(parts, args.rundir or scratch)
             print()
             print(boosters.report(rest, parts))
+            print()
+            print(boosters.report_currents(currents))
     except SizingError as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 2
