@@ -221,3 +221,14 @@ def test_edit_of_a_missing_device_fails():
     text = study.BUILT.read_text().replace("XMF1 ", "XMFX ")
     with pytest.raises(study.StudyError, match="no MF1"):
         study.edited(text, "pfa_off")
+
+
+def test_unsettled_edge_note_is_read_past(tmp_path):
+    path = tmp_path / "post.log"
+    note = ("rise: VOUT ends at 2.5079 V and is not within 2.50001 V +- 1.00% for the last 1 us of the trace; "
+            "the recovery is a lower bound")
+    path.write_text(f"{note}\nrise_recovery_us = 4.3\nrise_settled = 0\n")
+    assert study.figures(path) == {"rise_recovery_us": 4.3, "rise_settled": 0.0}
+    path.write_text(f"rise: something else\nrise_settled = 0\n")
+    with pytest.raises(study.StudyError, match="not a figure"):
+        study.figures(path)

@@ -22,6 +22,7 @@ CORNERS = ("tt", "ss_hot")
 NETLIST = "ldo.spice"
 BUILT = ROOT / "build" / "ldo" / NETLIST
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+UNSETTLED = re.compile(r"^(rise|fall): VOUT ends at \S+ V and is not within .* the recovery is a lower bound$")
 # benches/step.sp starts each edge at 0.2 us
 EDGE_START = 0.2e-6
 
@@ -194,13 +195,14 @@ def check_netlist(netlist, out):
 
 
 def figures(path):
-    """The `name = number` lines of a measurement's output; any other line fails."""
+    """The `name = number` lines of a measurement's output; any other line fails, but for the
+    step measurement's note on an edge that has not settled."""
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"{path}: no such file")
     values = {}
     for line_number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
+        if not line.strip() or UNSETTLED.match(line.strip()):
             continue
         match = FIGURE.match(line.strip())
         if not match or not data.NUMBER.match(match.group(2)):
