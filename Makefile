@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)
 
 SOURCES := $(shell find papril -name '*.py')
 
-.PHONY: all build test kit-lvs signoff study bound views lock clean
+.PHONY: all build test kit-lvs signoff study bound crossings views lock clean
 
 all: build signoff
 
@@ -39,6 +39,10 @@ study: build/built
 # ideal gate drivers on the pass device, and ideal pull-ups beside MLS, at tt and ss_hot
 bound: build/built
 	$(PYTHON) -m papril.ldo.bound -j 2
+
+# dc and loop benches at the corner crossings that CI does not run, with probes on M1, the tail and MRS
+crossings: build/built
+	$(PYTHON) -m papril.ldo.crossings -j 2
 
 # refresh the committed netlist after a change of the sizing
 views: build/built
