@@ -188,6 +188,7 @@ def probe_lines(text):
     tails = tail_devices(text)
     models = device_models(text, ["M1", "MRS", *tails])
     lines = []
+    # the PSP model gives a PMOS's vds as VSD, positive
     for tag, load in PROBE_LOADS:
         lines += [f"alter VSET dc={load:g}", "op", f"let vin_{tag} = v(vin)",
                   f"let m1_vsd_{tag} = {probe('M1', models['M1'], 'vds')}",
@@ -204,7 +205,8 @@ def dc_deck(crossing, netlist_path, options, bench=DC_BENCH):
     text = Path(netlist_path).read_text()
     body = bench_body(Path(bench).read_text(), bench)
     title = f"dc bench at {crossing.name}" + booster_note(crossing)
-    return "\n".join(header(title, crossing, netlist_path, options) + body[:-1] + probe_lines(text) + [body[-1], ".end"]) + "\n"
+    lines = header(title, crossing, netlist_path, options) + body[:-1] + probe_lines(text) + [body[-1], ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def loop_deck(crossing, netlist_path, options, iload, bench=LOOP_BENCH):
