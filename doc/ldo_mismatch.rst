@@ -4,7 +4,7 @@ LDO under mismatch
 Mismatch moves the LDO in two ways, and only one of them shows at the output. Any offset in the
 DC path (the error amplifier's pair, M1 against its tail, the level shifter) is a small error
 that the error amplifier removes, since it holds VSENSE / 2 on VREF. Over 30 samples at tt the
-output error's mean plus and minus 3 sigma spans -0.62 % to +0.79 %, and that is all the dc bench
+output error's mean plus and minus 3 sigma spans -0.70 % to +0.63 %, and that is all the dc bench
 can see. The other effects are hidden from the error amplifier. The boosters (the overshoot
 detector's MRS, MRL, MRM, MRP and MRV, the droop detector's MSP and MSF) are biased off at rest,
 and an offset between a booster's sensing device and the device it copies can turn it on at rest.
@@ -22,7 +22,7 @@ Boosters at rest
 each booster pair, in the sense that turns its booster on, and prints the gm of each device over
 the gm of M1 at 0 mA. The offset sigma of each pair comes from the mismatch coefficients of the
 HV devices (7 mV um for NMOS, 4.5 mV um for PMOS) and the area of both devices. The figures below
-are from commit 0318bc5 (2026-12-23).
+are from ``python -m papril.ldo.report`` at commit 8e12558 (2026-12-24), the kept design.
 
 .. list-table::
    :header-rows: 1
@@ -34,24 +34,29 @@ are from commit 0318bc5 (2026-12-23).
      - 4.5 sigma (mV)
    * - M1R against M1
      - overshoot detector: MRS, MRL, MRM, MRP, MRV
-     - 1.59
-     - 7.2
+     - 1.23
+     - 5.5
    * - M1S against M1
      - droop detector: MSP, MSF
      - 2.13
      - 9.6
    * - MF1 against MLS
      - PFA: MF3, MF4
-     - 3.28
-     - 14.8
+     - 3.20
+     - 14.4
    * - MD3 against MD1
      - CCDB: MTB
      - 0.44
      - 2.0
 
-At 4.5 sigma the off-at-rest devices stay at or under 0.02 % of M1's gm at every corner, where the
-limit is 5 %. MTB and MF3 are class A. They rest at 61 to 65 % and 11 to 13 % of M1's gm, and move
+At 4.5 sigma the off-at-rest devices stay at or under 0.01 % of M1's gm at every corner, where the
+limit is 5 %. MTB and MF3 are class A. They rest at 60 to 63 % and 1.7 to 3.2 % of M1's gm, and move
 by under one point of that at 4.5 sigma.
+
+The same offset copy also gives the no-load current and the rest current of each off-at-rest
+device, against the 500 uA limit. The worst is ff_cold at 4.5 sigma, 477.8 uA, 3.2 uA above the
+design without offsets, and no off-at-rest device carries more than 2.3 nA (MRS at ss_hot).
+tests/test_boosters.py holds the no-load current of the copy under the limit at every corner.
 
 The sampled bench
 -----------------
@@ -136,34 +141,40 @@ figures.
 Results of 30 samples
 ---------------------
 
-The tables come from two runs on the schematic at commit 0318bc5, on 2026-12-23:
+The tables come from two runs on the schematic of the kept design at commit 42a5d43, on
+2026-12-24:
 
-- ``signoff sim signoff/ldo.toml mc --schematic --samples 30 -j 3 --out build/mc30``, from 15:44
-  to 15:49 UTC
+- ``signoff sim signoff/ldo.toml mc --schematic --samples 30 -j 3 --out build/mc30``, from 01:05
+  to 01:10 UTC
 - ``signoff sim signoff/ldo.toml dc --schematic --corner tt --samples 30 -j 3 --out build/dc30``,
-  from 15:50 to 15:51 UTC
+  within 01:10 UTC
 
 ``python -m papril.ldo.mismatch build/mc30 build/dc30 --out doc/ldo_mismatch_tables.rst``
 generates them. The worst is the least for the margins and the greatest for the rest.
 
 .. include:: ldo_mismatch_tables.rst
 
-The phase margin holds on every sample, with at least 50.9 degrees (ss_hot, seed 11), and its
+The phase margin holds on every sample, with at least 58.4 degrees (ss_hot, seed 5), and its
 sigma is under a degree at every corner. A booster that conducts at rest costs tens of degrees at
-light load (Design review of the LDO plan, finding 13), so none does on these samples, although
-only seeds 12 and 23 at ff_cold were probed device by device (below). The recovery holds everywhere too. The peak deviation misses on every
-sample, as it does on the nominal schematic, and spreads by 6 to 12 mV over the samples.
+light load (Design review of the LDO plan, finding 13), and none does on these samples. The
+recovery holds everywhere too, 0.48 us at worst (ss_hot, seed 15). The peak deviation misses on
+every sample, as it does on the nominal schematic, and spreads by 5 to 7 mV over the samples.
 
-The gain margin at 1 mA reads -57 to -60 dB on four samples at tt (seeds 1, 24, 27 and 28) and on
-every sample at ff_cold. That is the crossing of -180 degrees below the unity-gain frequency, where
-the error amplifier hands the loop over to the fast loop, which the nominal schematic shows at
-ff_cold. On these four samples mismatch has moved the handover far enough for the crossing to
-appear at tt as well. The gain margin is a stretch row and is not sampled.
+The no-load current now holds on every sample at every corner, with 481.3 uA at worst (ff_cold,
+seed 11) and a sigma of 4.4 uA there. The design before the hot window missed on two samples of
+30 at ff_cold, as the next section records. The hot window cut the bleed from 120 to 100 uA and
+put 10 uA into the battery, and attempt 7 added 9 uA to the overshoot detector, which left the
+nominal ff_cold at 474.6 uA, 12.7 uA lower than before.
 
-No-load current at ff_cold
---------------------------
+The gain margin at 1 mA is 58 to 64 dB on every sample. The crossing of -180 degrees below the
+unity-gain frequency that the design before the hot window showed at ff_cold, and on four samples
+at tt, does not appear on the kept design at the three corners.
 
-Two samples of 30 draw more than 500 uA at ff_cold: seed 12 draws 501.9 uA and seed 23 501.5 uA.
+No-load current at ff_cold before the hot window
+------------------------------------------------
+
+On the design of attempt 4 (commit 0318bc5, 2026-12-23), two samples of 30 drew more than 500 uA
+at ff_cold: seed 12 drew 501.9 uA and seed 23 501.5 uA.
 The same two seeds draw the most at tt and ss_hot as well, where the limit is far away. We ran the
 operating point at 0 mA of each with the sample's own deck, its control section replaced by one
 that prints the current of every MOS device, and compared them with the nominal ff_cold deck:
@@ -213,6 +224,7 @@ No booster conducts. The reference itself barely moves, but MB2 copies it into v
 at both seeds, and the NMOS copies of vbn (MBL, MT and MLSK, which sets MLSB and MLSP) run 3 to 4 %
 high. MBL and MLSP carry 280 uA between them, so those few percent are 10 uA. At seed 12 the CCDB
 (MD1 to MD4 and its copy MTB) adds 3 uA more in MTB. The nominal design leaves only 13 uA below the limit at
-ff_cold, and the sigma there is 6.5 uA, so a sample about 2 sigma high misses. The fix is margin in
-the class-A budget at ff_cold (MBL's 155 uA is the largest single item) rather than in the
-boosters. The 5 samples of CI reach 491.8 uA and do not show it.
+ff_cold, and the sigma there is 6.5 uA, so a sample about 2 sigma high misses. The fix was margin
+in the class-A budget at ff_cold (MBL's 155 uA was the largest single item) rather than in the
+boosters. The 5 samples of CI reached 491.8 uA and did not show it. The kept design takes the
+bleed to 100 uA and leaves 25 uA below the limit at ff_cold, about 6 sigma.

@@ -12,8 +12,9 @@ under build/study, applies that copy's patch from papril/ldo/studies/ and runs s
 dc benches on the design and on each copy at tt and ss_hot. The copies exist only there. The
 product has no switch for any of them.
 
-Every figure on this page comes from ``make study`` (``python -m papril.ldo.study --probes -j 2``)
-at commit 782f2a6 on 2026-12-23.
+The figures of the sections below come from ``make study`` (``python -m papril.ldo.study --probes
+-j 2``) at commit 782f2a6 on 2026-12-23, the design of attempt 4. The last section repeats the
+comparison on the kept design.
 
 The copies
 ----------
@@ -281,3 +282,40 @@ The CCDB-off copy therefore comes out far worse on the rising edge, though by a 
 1.6 rather than the preprint's 2.6, and fails the recovery row. The PFA-off copy does not, since
 our PFA contributes nothing at these corners. The claim of Design review of the LDO plan, finding 1,
 that both copies must come out far larger holds for the CCDB only.
+
+The kept design
+---------------
+
+The same run on the kept design (attempt 7, with the battery of the hot window and the larger
+overshoot detector) at commit 9b1be19 on 2026-12-24 took 55 s on two cores. Its table was read
+back with ``--table-only`` at 42a5d43, after the study learned to read past the step
+measurement's note on an edge that has not settled (boosters_off at ss_hot):
+
+::
+
+   copy          corner  rise under mV  rise over mV  rise rec us  fall over mV  fall under mV  fall rec us  vout 0 mA V  vout 100 mA V  vpg 0 mA V  va 0 mA V  va 100 mA V  no-load uA
+   design        tt              323.7          13.7         0.25          94.0            6.1         0.15      2.50007        2.50007      2.7781     1.5066       0.7562       417.7
+   design        ss_hot          436.8          11.4         0.44         127.7            7.7         0.19      2.50001        2.50001      2.5761     1.3709       0.4074       367.7
+   ccdb_off      tt              417.3          79.1         1.32          96.8           11.2         0.15      2.50007        2.50007      2.7781     1.5066       0.7562       417.7
+   ccdb_off      ss_hot          539.9         117.1         2.77         133.9           12.6         0.20      2.50001        2.50001      2.5761     1.3709       0.4074       367.7
+   pfa_off       tt              323.7          13.7         0.25          94.0            6.1         0.15      2.50007        2.50007      2.7781     1.5064       0.7558       417.7
+   pfa_off       ss_hot          436.7          11.4         0.44         127.7            7.7         0.19      2.50001        2.50001      2.5761     1.3704       0.4068       367.7
+   boosters_off  tt              323.7          32.8         1.82         485.0          301.5         1.44      2.50007        2.50007      2.7781     1.5066       0.7562       417.7
+   boosters_off  ss_hot          436.8          51.0         4.30         495.1          330.9         1.85      2.50001        2.50001      2.5761     1.3709       0.4074       367.7
+
+The CCDB is still worth 94 and 103 mV of rising undershoot, and the boosters still hold the
+falling edge (485 and 495 mV without them) and the rising recovery.
+
+The PFA is now worth less than 0.1 mV. This form cannot act, and the reason is where MF1 sits.
+MF1 has its gate on vls and its source on vpg, like MLS, so it sees exactly MLS's VSG and runs at
+MLS's current density. On a rising edge vpg follows vls, and MLS's VSG grows only as far as its
+own current grows (115 to 400 uA at tt in the first 10 ns), so MF1's current grows by the same
+small factor. With MLS widened to 48 fingers for the hot window, MF1 (2 / 1 um) rests lower
+still: MF3 carries 0.32 uA at rest and 0.93 uA 20 ns into the edge at tt, and MF4 tens of pA. A
+PFA that acts would have to sense how far vpg lags behind the gate drive it should follow, not
+MLS's VSG. For example a comparator between vpg and a copy of vls plus MLS's rest shift, off at
+rest beyond the 4.5 sigma offset, which is one more booster with its own delay (Load step on the
+schematic, attempts 5 and 6), or MF1 at a far lower current density than MLS so that MLS's VSG
+growth drives it from weak into strong inversion, which raises the PFA's own positive loop gain
+around vpg.
+
