@@ -14,10 +14,10 @@ CL VOUT 0 200p
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-* A 1 pS shunt on every node: without it the solver stalls on a timestep of 1e-18 s near VIN =
-* 0.7 V, where the bias starts, with some sizings. The dead-bias copy of tests/test_benches.py
-* still fails with it, at ss_cold.
-option rshunt=1e12
+* A 1 pS shunt on every node and gear integration: without them the solver stalls on a timestep
+* of 1e-18 s near VIN = 0.7 V, where the bias starts, with some sizings and corners (ss, -40 C,
+* bcs). The dead-bias copy of tests/test_benches.py still fails with both, at ss_cold.
+option rshunt=1e12 method=gear
 save v(vout) v(vin) v(vref) @n.xdut.xmsu1.nsg13_hv_pmos[ids] @n.xdut.xmb3.nsg13_hv_nmos[ids]
 tran 1u 10.08m 0 2u
 wrdata startup_slow.dat v(vout) v(vin) v(vref)

@@ -442,5 +442,5 @@ def test_report_row_without_limit():
 
 
 def test_run_count(bench, rows):
-    assert len(list(bench.rundir.glob("*.cir"))) <= 34
+    assert len(list(bench.rundir.glob("*.cir"))) <= 36
     assert math.isfinite(sum(row.value for row in rows if row.figure != "drive for 30 pC"))

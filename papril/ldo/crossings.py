@@ -45,6 +45,7 @@ class Crossing:
 
 PLAIN = (
     Crossing("ss_cold", "mos_ss", -40, 3.0, "wcs"),
+    Crossing("ss_cold_bcs", "mos_ss", -40, 3.0, "bcs"),
     Crossing("ff_hot_3v0", "mos_ff", 125, 3.0, "bcs"),
     Crossing("ff_hot", "mos_ff", 125, 3.6, "bcs"),
     Crossing("ff_hot_wcs", "mos_ff", 125, 3.6, "wcs"),

@@ -62,6 +62,7 @@ EXTREMES = (
     (Corner("ff_cold", "mos_ff", -40, 3.6, "bcs"), 0.0),
     (Corner("ss_hot", "mos_ss", 125, 3.0, "wcs"), LOAD),
     (Corner("ss_cold", "mos_ss", -40, 3.0, "wcs"), LOAD),
+    (Corner("ss_cold_bcs", "mos_ss", -40, 3.0, "bcs"), LOAD),
 )
 
 
