@@ -89,6 +89,24 @@ def test_each_excursion_by_hand_and_largest_wins(tmp_path, capsys, excursions, l
     assert printed["peak_dev_mv"] == printed[largest] == max(excursions)
 
 
+def early_and_late(start, final, early, main, ring, sign):
+    """PWL edge that first moves the wrong way by early mV, then sign x main mV, then rings back."""
+    return pwl([(0, start), (EDGE_START, start), (EDGE_START + 40e-9, start - sign * early * 1e-3),
+                (PEAK_TIME, start + sign * main * 1e-3), (PEAK_TIME + 200e-9, final - sign * ring * 1e-3),
+                (PEAK_TIME + 400e-9, final)])
+
+
+@pytest.mark.parametrize("early, ring", [(132, 20), (50, 80), (80, 50)])
+def test_excursion_before_the_main_one_counts(tmp_path, capsys, early, ring):
+    write_case(tmp_path, early_and_late(VOUT0, VOUT1, early, 90, ring, -1),
+               early_and_late(VOUT1, VOUT0, early, 60, ring, 1))
+    code, printed, err = run(tmp_path, capsys)
+    assert code == 0, err
+    assert printed["rise_overshoot_mv"] == pytest.approx(max(early, ring), abs=1e-6)
+    assert printed["fall_undershoot_mv"] == pytest.approx(max(early, ring), abs=1e-6)
+    assert printed["peak_dev_mv"] == pytest.approx(max(early, ring, 90), abs=1e-6)
+
+
 def test_no_ringback_reads_zero_not_the_dc_shift(tmp_path, capsys):
     write_case(tmp_path, quiet_rise(), quiet_fall())
     code, printed, err = run(tmp_path, capsys)

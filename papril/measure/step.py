@@ -23,8 +23,8 @@ def edge(table, prefix, start, final, args):
         fall_overshoot_mv   max VOUT - vout1, measured from the start value
         fall_undershoot_mv  vout0 - min VOUT after that maximum, the ring-back against the final value
     Only samples from the edge start on count, and a negative deviation reads 0. The ring-back is
-    taken after the main excursion, since from the edge start on it would count the DC shift of
-    the load regulation.
+    taken after the main excursion against the final value, since from the edge start on it
+    would count the DC shift of the load regulation, and before it against the start value.
 
         PREFIX_recovery_us  from the edge start until VOUT enters and stays within band x |final|
                             of final, 0 if it never leaves; the last exit is interpolated
@@ -50,14 +50,16 @@ def edge(table, prefix, start, final, args):
 
     # excursions
     after = vout[time >= args.edge_start]
+    # An excursion the other way before the main one counts too, against the start: a fast path
+    # that overshoots early in the edge must not hide behind the later dip.
     if prefix == "rise":
         extreme = int(np.argmin(after))
         excursion = ("rise_undershoot_mv", start - after[extreme])
-        ring_back = ("rise_overshoot_mv", np.max(after[extreme:]) - final)
+        ring_back = ("rise_overshoot_mv", max(np.max(after[extreme:]) - final, np.max(after[:extreme + 1]) - start))
     else:
         extreme = int(np.argmax(after))
         excursion = ("fall_overshoot_mv", after[extreme] - start)
-        ring_back = ("fall_undershoot_mv", final - np.min(after[extreme:]))
+        ring_back = ("fall_undershoot_mv", max(final - np.min(after[extreme:]), start - np.min(after[:extreme + 1])))
     figures = {name: max(value, 0.0) * 1e3 for name, value in (excursion, ring_back)}
 
     # recovery
