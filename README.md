@@ -20,9 +20,11 @@ export needs gdspy and drops instance transforms, so it is not used.
 | `make test` | builds if a source changed since the last build, then runs the unit tests (the CI gate) |
 | `make kit-lvs` | the kit's KLayout LVS on every cell of signoff/primitives.toml |
 | `make study` | step and dc runs of netlist copies with the CCDB, the PFA or the boosters cut, at tt and ss_hot |
+| `make bound` | what the process allows on the load step: ideal gate drivers on the pass device, and ideal pull-ups beside MLS in the whole LDO |
+| `make crossings` | dc and loop at the crossings that CI leaves out (opposite passive corners, hot at both supplies, slow and cold, the 4.5 sigma booster copy) |
 | `make views` | rebuilds and copies the LDO netlist to views/ldo.spice; commit it after a change of the sizing |
 | `make lock` | copies the locked specification from ../shared/lock; commit the copy |
-| `python -m papril.ldo.report` | the hand sizing: the pass device, the budgets of every part at each corner, and the boosters' rest gm with 0, 3 and 4.5 sigma offsets |
+| `python -m papril.ldo.report` | the hand sizing: the pass device, the budgets of every part at each corner, and the boosters' rest gm and rest current with 0, 3 and 4.5 sigma offsets |
 | `signoff sim signoff/ldo.toml BENCH --schematic` | one bench on the schematic at the three corners, while designing |
 
 CI runs `bash .ci/run` on a fresh clone: it installs what it uses (Debian packages where missing,
@@ -66,7 +68,7 @@ converter is the one path to GDS for all of them.
 | mos_nf4 | multi-finger MOS with dummies | nmosHV, 4 fingers of 2 um, L 0.45 um, one dummy each end, ptap1 beside | laygo2 |
 | mos_pf16 | multi-finger MOS with dummies | pmosHV, 16 fingers of 2 um, L 0.45 um, one dummy each end, ntap1 in its well | laygo2 |
 | parray_u8 | power-device array, interleaved straps | 1 row of 8 units, 10 fingers of 10 um each, L 0.45 um | laygo2 |
-| parray_pass | power-device array, the LDO pass device | rows from the hand sizing (6 rows, 4,800 um) | laygo2 |
+| parray_pass | power-device array, the LDO pass device | rows from the hand sizing (10 rows, 8,000 um: 6 for the current, 4 more for the level shifter) | laygo2 |
 | abba_p2 | ABBA common-centroid pair | pmosHV (the EA's input pair), 2 fingers each of 4 um, L 4 um, row ABBA, one dummy each end | laygo2 |
 | abba_p8 | ABBA common-centroid pair | pmosHV, 8 fingers each of 2 um, L 1 um, two rows ABBAABBA and BAABBAAB, dummies each end | laygo2 |
 | mirror_n3 | ratioed mirror 1:3 | nmosHV (the EA's K = 3 mirror), 2 and 6 fingers of 2 um, L 4 um, row BBBAABBB, A diode-connected | laygo2 |
@@ -158,9 +160,10 @@ The LDO exists as a schematic only. papril/ldo/sizing.py sizes every part, and
 papril/ldo/netlist.py writes views/ldo.spice from it (cells ldo and ldo_ea, with the pass array
 parray_pass). signoff checks that the committed views/ldo.spice equals the one just built.
 The circuit, its operating points and the results at the three corners are in
-doc/ldo_schematic.rst. doc/ldo_step.rst explains what sets each edge of the load step and keeps
-the attempts to meet the step rows, and doc/design_review.rst the findings of every review with
-what covers them. The other notes:
+doc/ldo_schematic.rst. doc/ldo_step.rst explains what sets each edge of the load step, what the
+process allows, the hot 3.6 V window and the crossings, and keeps the seven attempts to meet the
+step rows with the analysis of why the rising edge stays out of reach; doc/design_review.rst
+keeps the findings of every review with what covers them. The other notes:
 
 | note | what it holds |
 |---|---|
@@ -233,7 +236,7 @@ differs by 0.1%.
 | papril/tech | layers and rules, KLayout template builder, laygo2 grids and vias, GDS converter |
 | papril/primitives | one module per primitive |
 | papril/checks | our own checks: the centroid check, the ring-continuity check, the kit's KLayout LVS runner |
-| papril/ldo | hand sizing, budgets, booster rest table, netlist generator |
+| papril/ldo | hand sizing and its report, budgets, booster rest table, netlist generator, the study, the bound and the crossings |
 | papril/measure | figures of the benches' waveforms |
 | benches | ngspice decks run by signoff |
 | views | committed netlist of the LDO (generated) |
