@@ -318,7 +318,8 @@ by reading and 24 ngspice runs of the kit's HV models on the netlist of c8d3bfa.
        row; the extra bleed lowers vpg by only 9 mV at ff, 125 C, 3.6 V.
      - minor
      - Take the bleed back to 80 uA unless a row needs 120 uA.
-     - The dc bench at ff_cold (485.7 uA). Not acted on yet.
+     - The hot window took the bleed to 100 uA; the dc bench at ff_cold reads 474.6 uA on the
+       kept design, and 481.3 uA on the worst of 30 samples (LDO under mismatch).
 
 Review of attempt 3
 -------------------
@@ -347,7 +348,7 @@ hold for the kept design as well, except where the last column says otherwise.
      - The trip now copies MT and MTB (629630e). papril/ldo/boosters.py and tests/test_boosters.py
        hold every off-at-rest device under 0.1% of gm1 at 4.5 sigma on M1R at the three corners;
        at 8 sigma MRS reaches 27% at ff_cold (a scratch run at 629630e). The trip sink's own mismatch is not in the offset
-       copy, and the sampled mc runs are still to come (papril:case:booster_mismatch).
+       copy; the 30-sample mc runs at three corners keep every booster off (LDO under mismatch).
    * - 27
      - tt and ff, 125 C, 3.6 V, 0 mA. M1 has no headroom (finding 5), vea goes to its rail, and
        M1R fires at rest: MRS sinks 231 uA at ff, the detector works as a shunt regulator, the
@@ -355,17 +356,18 @@ hold for the kept design as well, except where the last column says otherwise.
        11 MHz. MRV lifts va 41 mV above VSENSE.
      - serious
      - Give M1 its headroom at light load (finding 5); keep MRV from lifting va above VSENSE.
-     - None yet. The boosters' rest gm at tt and ff, 125 C, 3.6 V is over 10 times gm1 in a
-       scratch run of the offset table at 629630e. The review of attempt 4 found the no-load
-       current at ff, 3.6 V at 745 uA at 125 C and 570 uA at 85 C (papril:crossings).
+     - The hot window's battery gives M1 its headroom there (0.133 V at ff, 0.113 V with wcs
+       passives, MRS at 32 nA in the crossing runs), and the rows phase_margin_hot (54.2 degrees)
+       and quiescent_noload_hot (448.7 uA) hold it in CI. MRV's lift of va is not checked
+       separately.
    * - 28
      - ss_hot, 100 to 0 mA. The overshoot is 164 mV, over the row. The sink starts 14 to 16 ns
        after M1 passes the trip, because rd carries 94 um2 of gate and is charged by a few uA, and
        it hunts with a 35 ns period during the ramp.
      - serious
      - Current gain into rd, or a buffer driving MRS; damp the sink with a dV/dt term.
-     - The step bench (167 mV at ss_hot for the kept design); peak_deviation stays on
-       signoff/pending.
+     - Attempt 7 doubles M1R and with it the current into rd: the step bench gives 128 mV at
+       ss_hot on the kept design, under the row. The sink's hunting is not checked again.
    * - 29
      - Start-up, 10 us ramp. M1R reads VSENSE - vea, so the sink fires in pulses of up to 4 to
        5.7 mA while the output is still low, with dips of 291 mV (tt) and 634 mV (ss_hot). The
@@ -378,7 +380,8 @@ hold for the kept design as well, except where the last column says otherwise.
        and 501 uA with the fixed trip.
      - moderate
      - The fix of finding 26; a smaller M1R.
-     - None yet: the no-load current does not run on samples (papril:characterisation:mismatch30).
+     - The mc bench on 30 samples at three corners holds the no-load current on every sample
+       (481.3 uA at worst, ff_cold), with the trip on the tail and M1R at half of M1.
    * - 31
      - ff_cold, 0 mA, VIN 3.6 to 3.0 V in 1 us. The output dips to 2.240 V and overshoots to
        2.729 V 1.5 us later, with vea still wound up.
@@ -413,3 +416,150 @@ line steps and start-up fire it once or not at all. One minor finding holds.
      - A smaller MSF against MSP, rechecked on the 100 ns step at three corners.
      - None yet: no bench ramps the load slowly (papril:case:slow_ramp).
 
+Review of the process bound and the crossing rows
+-------------------------------------------------
+
+The paragraphs of the plan on what the process allows and on the crossings as rows had an
+independent review of their own, made from the requirements and the whole plan by reading and by
+hand. Its four findings changed the plan, and the table keeps each with the test or run that
+now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 33
+     - A booster resting at 30 uA that must give 0.5 mA at 58 mV of droop has 10 to 21 times the
+       rest gm that the booster rule allows, and its rest current grows 55% at 4.5 sigma.
+     - serious
+     - Only the inner nodes of a booster chain rest at tens of uA; the device that drives the
+       pass gate stays off at rest beyond 4.5 sigma plus the corner shift, and its rest current
+       is printed against the no-load margin.
+     - ``python -m papril.ldo.boosters`` now prints the no-load current of the 4.5 sigma copy and
+       the rest current of every off-at-rest device at 0, 3 and 4.5 sigma, and
+       tests/test_boosters.py holds the copy's no-load current under 500 uA. Attempts 5 and 6 put
+       their chains' pairs into the booster table and their output devices into the off-at-rest
+       list, on their branches (Load step on the schematic, Attempts).
+   * - 34
+     - The falling edge misses too (167 mV at ss_hot), the gate-delay bound covers the rising
+       edge only, and 20 ns into the falling edge MLS still sinks about 0.5 mA.
+     - serious
+     - A falling-edge bound with MLS in place, falling-edge attempts in their own right, and an
+       analysis of why no circuit within the no-load budget reaches the bound's delay.
+     - papril/ldo/bound.py runs both edges and the whole LDO with ideal pull-ups beside MLS
+       (tests/test_bound.py). Attempt 7 meets the falling edge (128 mV at ss_hot). Load step on
+       the schematic, Why the rising edge stays out of reach, holds the analysis.
+   * - 35
+     - An auxiliary pass device at a tenth of MP with a drive gain of about 8 turns 4.5 sigma of
+       drive offset into about 240 uA of rest current, drives MP off and fires the overshoot
+       detector at rest.
+     - serious
+     - The auxiliary drive is off at rest beyond 4.5 sigma, or a slow replica loop holds its
+       rest current; its rest current is printed at 0, 3 and 4.5 sigma.
+     - Attempt 6 keeps MX's gate at VIN at rest behind two dead zones, with its sensor and dead-
+       zone pairs in the booster table and the 4.5 sigma copy (branch attempt-6).
+   * - 36
+     - The CI rows at 125 C and 3.6 V run ff with the bcs passives, while the worst M1 headroom
+       is at ff with wcs passives, where every bias is about 20% lower.
+     - moderate
+     - The sizing prints M1's headroom at ff, wcs, 125 C, 3.6 V, 0 mA, and that case and the
+       4.5 sigma booster copy run there outside CI.
+     - The hand headroom table has ff_hot_wcs (0.107 V) and tests/test_budgets.py holds it over
+       100 mV; ``python -m papril.ldo.crossings`` runs ff_hot_wcs and its 4.5 sigma copy
+       (0.113 V, the overshoot sink at 45 nA).
+
+Review of the hot window and of attempts 5 and 6
+------------------------------------------------
+
+The kept design's level shifter with its battery, the larger pass device and the larger
+overshoot detector (the hot window and attempt 7), and attempt 5, had an independent review with
+no part in either, made from the requirements, the plan and the netlists by short ngspice runs of
+its own (about 400 runs on the netlists of 42a5d43, e7b1087 and 87fc3b4). Findings 37 to 43 are
+on the kept design and 44 to 47 on attempt 5. Attempt 6 had a review of its own, below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 37
+     - Edge sequences at ss_hot: a falling edge 0.2 us after a rising one overshoots 225 mV
+       (158 mV after 0.5 us, 133 mV after 4 us), and the next rising edge dips 522 mV, since cy
+       is lifted by every rise of VSENSE and returns at about 15 mV/us, and vea is still wound up.
+     - moderate
+     - A fast return path for cy above its rest level (finding 21) and anti-windup for the error
+       amplifier after a droop.
+     - None yet: no bench steps the load in sequence (papril:case:step_sequence).
+   * - 38
+     - Rc is 33 Ohm. Doubled, it leaves 45.0 degrees at ff_cold, 20 mA; shorted, 46.5. Wiring
+       resistance in series with the 70-unit Cc array can only cost margin.
+     - moderate
+     - Retune Rc and Cc or drop Rc, and give the Cc branch a routing budget.
+     - None yet: the layout does not exist (papril:case:va_parasitics).
+   * - 39
+     - The smallest phase margin at ff_cold lies between the bench's loads: 46.8 degrees at
+       10 mA, 45.8 at 20 mA, 45.9 at 30 mA; 45.6 at 20 mA on the worst of 30 mismatch seeds.
+     - minor
+     - A project row at 20 mA.
+     - The row phase_margin_mid (45.8 degrees at ff_cold, 20 mA) in signoff/ldo.toml.
+   * - 40
+     - Mismatch of the battery and of M1 spreads M1's headroom at ff, 125 C, 3.6 V, wcs, 0 mA
+       with a sigma of 8.1 mV, to 88 mV on one seed of 30, and the tail at ss, -40 C, bcs,
+       100 mA to 96.6 mV. No row fails and the overshoot sink stays off.
+     - minor
+     - The battery's 4.5 sigma term in the headroom table, ss_cold_bcs in the extremes and the
+       crossings, and larger MLSI and MB1.
+     - ss_cold_bcs is now in the hand headroom table (0.112 V) and in the crossings (0.110 V).
+       The mismatch term is not built (papril:case:battery_mismatch).
+   * - 41
+     - startup_slow voids at ss, -40 C, 3.0 V, bcs with a timestep of 1e-18 s at VIN = 0.74 V.
+     - minor
+     - A shorter maximum step or gear integration.
+     - benches/startup_slow.sp runs gear integration beside the 1 pS shunt, and passes at that
+       point and at the six of CI.
+   * - 42
+     - The 10 us start-up overshoots to 2.584 V at ff_cold and fires rd; the row still passes.
+     - minor
+     - The startup bench prints VOUT's peak.
+     - None yet (papril:case:startup_peak).
+   * - 43
+     - The crossings' first run predates attempt 7.
+     - minor
+     - Run the crossings on the kept netlist.
+     - The crossings of Load step on the schematic come from 602ed79, the kept design.
+   * - 44
+     - Attempt 5, built on the design before the hot window, fails there as it does: at ff,
+       125 C, 3.6 V, 0 mA M1 has -239 mV of headroom, MRS carries 241 uA and the no-load
+       current is 732 uA.
+     - serious, if revived
+     - Rebuild the booster on the kept design before reading its figures.
+     - The hot rows on main would catch it.
+   * - 45
+     - Attempt 5's va sink answers a falling slope, not a low level, so it sinks 330 to 343 uA
+       on the way down from an overshoot while VOUT is still above its target.
+     - moderate
+     - Gate MXO with the output's level, for example M1S's starvation signal, or block it while
+       rd is high.
+     - Attempt 5 is not kept.
+   * - 46
+     - Attempt 5 under edge sequences: the second rising edge dips 396 to 409 mV at ss_hot, and
+       a falling edge 0.2 us after a rising one overshoots 230 mV.
+     - moderate
+     - As 37.
+     - Attempt 5 is not kept.
+   * - 47
+     - Attempt 5's front end sits on VOUT, on the far side of the Tian probe from VSENSE; with
+       its resistor moved to VSENSE the margin at 0 mA reads 39 instead of 52 degrees, although
+       a closed-loop small step shows the VOUT reading right.
+     - minor
+     - Put the whole booster on VSENSE.
+     - Attempt 5 is not kept.
