@@ -208,16 +208,18 @@ tests/test_pass_extracted.py (`signoff extract`, then ngspice at ss_hot), `make 
 `python -m papril.checks.centroid` on the six matched arrays, all run on 2026-12-23. The rows of
 the rings and the passive arrays come from the same commands and from `python -m papril.checks.ring`,
 tests/test_mim_extracted.py and papril.primitives.rppd.extracted_resistance, run on the build of
-commit 1854039. The hand budget of the straps is 16% under the extracted figure; the pass current
-differs by 0.1%.
+commit 1854039. The pass device's rows come from `signoff run signoff/primitives.toml`,
+`python -m papril.ldo.report` and papril.ldo.sizing.extracted_straps on the build of commit
+827cea6 (2026-12-24), with the ten-row array. The hand budget of the straps is 6 to 10% under the
+extracted figure; the pass current differs by 0.2%.
 
 | figure | value |
 |---|---|
-| pass device, hand sizing at ss, 125 C, VIN 3.0 V, VSG 1.8 V, VSD 0.45 V | 6 rows, 4,800 um, 121.6 mA with straps |
-| the same, extracted with R and C (row pass_current, at least 110 mA) | 121.4 mA at ss_hot |
-| strap and via budget of the pass device, source and drain side | 47.0 and 48.0 mOhm |
-| the same, extracted: mean drop from port to device terminals over the current | 55.6 and 57.2 mOhm |
-| areas: mos_nf4, mos_pf16, parray_u8, parray_pass | 22.6, 59.5, 1,671, 6,161 um2 |
+| pass device, hand sizing at ss, 125 C, VIN 3.0 V, VSG 1.8 V, VSD 0.45 V | 6 rows (4,800 um, 121.6 mA) for the current; the LDO uses 10 rows, 8,000 um, 199.6 mA with straps |
+| the same, extracted with R and C (row pass_current, at least 110 mA) | 199.9 mA at ss_hot |
+| strap and via budget of the pass device, source and drain side | 46.8 and 47.4 mOhm |
+| the same, extracted: mean drop from port to device terminals over the current | 49.6 and 52.9 mOhm |
+| areas: mos_nf4, mos_pf16, parray_u8, parray_pass | 22.6, 59.5, 1,671, 9,754 um2 |
 | areas: abba_p2, abba_p8, mirror_n3, mirror_n8, cascode_n2, cascode_p8 | 210.0, 170.3, 193.7, 307.1, 72.6, 146.4 um2 |
 | areas: pguard_n4, pguard_n16, nwguard_p4, nwguard_p16 | 42.3, 94.7, 65.9, 132.0 um2 |
 | areas: cmim_2x2, cmim_6x6, rppd_p4, rppd_s16 | 3,510, 28,026, 493.4, 1,532.1 um2 |
