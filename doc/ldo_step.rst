@@ -356,8 +356,9 @@ picoseconds, and the hand figure of 250 mV is met within 2%:
 
 With MLS in place the falling edge is bound differently. In these decks the whole LDO runs the
 falling edge of benches/step.sp, an ideal source from VIN pulls vpg up beside MLS, and in the copy
-va_lifted a second one of the same I_max pulls va up towards its 0 mA value. That one is fed from
-VOUT, as M1 is, so its current comes back to VOUT through Cc. Each pull-up acts from d on, only
+va_lifted a second one of the same I_max pulls MLS's gate vls up towards its 0 mA value (vls sits
+on the battery above va, and CLS carries it to va). That one is fed from VOUT, as M1 is, so its
+current comes back to VOUT through Cc. Each pull-up acts from d on, only
 while VOUT is above its start or still rising.
 
 ::

@@ -31,7 +31,8 @@ def after(ns, value):
 
 def test_reads_the_committed_netlist():
     netlist = bound.read_netlist(VIEW)
-    assert netlist.gate == "vpg" and netlist.shifter_gate == "va"
+    # MLS's gate sits on the battery above va
+    assert netlist.gate == "vpg" and netlist.shifter_gate == "vls"
     assert [device.name for device in netlist.gated] == ["XM1"]
     assert netlist.shifter.probe("xdut", "ids") == "@n.xdut.xmls.nsg13_hv_pmos[ids]"
 
@@ -79,7 +80,7 @@ def test_exposed_copy_adds_exactly_two_ports(tmp_path):
     after_lines = copy.read_text().splitlines()[1:]
     changed = [(old, new) for old, new in zip(before, after_lines) if old != new]
     assert len(before) == len(after_lines)
-    assert changed == [(".subckt ldo VIN VOUT VSENSE VREF VSS", ".subckt ldo VIN VOUT VSENSE VREF VSS vpg va")]
+    assert changed == [(".subckt ldo VIN VOUT VSENSE VREF VSS", ".subckt ldo VIN VOUT VSENSE VREF VSS vpg vls")]
 
 
 def test_a_gate_that_is_already_a_port_fails(tmp_path):
@@ -113,7 +114,7 @@ def test_only_va_lifted_pulls_va_and_feeds_it_from_vout():
     lifted = bound.falling_ldo_deck(netlist, VIEW, "ss_hot", rest(), "va_lifted", 1e-3, 5 * NS, "va_lifted")
     assert "BSHIFT" not in as_is
     shift = [line for line in lifted.splitlines() if line.startswith("BSHIFT")]
-    assert len(shift) == 1 and shift[0].split()[1:3] == ["VOUT", "va"]
+    assert len(shift) == 1 and shift[0].split()[1:3] == ["VOUT", "vls"]
     assert not any("i(vsns)" in line.lower() for line in lifted.splitlines() if not line.startswith("*"))
 
 
@@ -127,7 +128,8 @@ def rest_folder(tmp_path, rest1="bound_rest1.dat"):
 
 
 def test_reads_both_rest_points(tmp_path):
-    netlist = bound.read_netlist(VIEW)
+    # the rest cases come from a run of the design before the battery, whose MLS gate was va
+    netlist = bound.read_netlist(CASES / "bound_small.spice")
     found = bound.read_pass(rest_folder(tmp_path), bound.read_rest(rest_folder(tmp_path), netlist))
     assert found.gate0 == pytest.approx(2.7526357996) and found.shifter1 == pytest.approx(0.85647824089)
     assert found.pass0 == pytest.approx(182.17677324e-6)
@@ -136,7 +138,7 @@ def test_reads_both_rest_points(tmp_path):
 
 def test_rest_point_without_va_fails(tmp_path):
     with pytest.raises(bound.BoundError, match="no column v\\(xdut.va\\)"):
-        bound.read_rest(rest_folder(tmp_path, "bound_rest_no_va.dat"), bound.read_netlist(VIEW))
+        bound.read_rest(rest_folder(tmp_path, "bound_rest_no_va.dat"), bound.read_netlist(CASES / "bound_small.spice"))
 
 
 def test_missing_rest_point_fails(tmp_path):
@@ -149,7 +151,7 @@ def test_full_load_pass_current_at_or_under_the_load_fails(tmp_path, full_load):
     folder = rest_folder(tmp_path)
     data.write(folder / "pass1.dat", "vin", [3.3], {"i(vd)": [full_load]})
     with pytest.raises(bound.BoundError, match="no draw"):
-        bound.read_pass(folder, bound.read_rest(folder, bound.read_netlist(VIEW)))
+        bound.read_pass(folder, bound.read_rest(folder, bound.read_netlist(CASES / "bound_small.spice")))
 
 
 # excursions
