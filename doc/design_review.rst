@@ -563,3 +563,74 @@ on the kept design and 44 to 47 on attempt 5. Attempt 6 had a review of its own,
      - minor
      - Put the whole booster on VSENSE.
      - Attempt 5 is not kept.
+
+Review of attempt 6
+-------------------
+
+Attempt 6 (the auxiliary pass device MX with its droop sensor, branch attempt-6) had an independent
+review of its own, with no part in it, by about 90 short ngspice runs on its netlist (ba69955) and
+on e7b1087. It found MX at rest safe under offset (its dead zone is about 2.5 times 4.5 sigma), but
+found it firing when it should not and too late.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 48
+     - Attempt 6, rising edge: MX over-drives. At tt VOUT rises to 2.632 V, 132 mV above its
+       start, 0.238 us into the edge, the overshoot detector fires and VOUT then falls to 2.319
+       V, so the reported 181 mV is this second dip. The step measurement did not count the early
+       rise.
+     - serious
+     - Limit MX's charge to what the first 10 ns need (clamp xg's swing or MXN's current), and
+       count an excursion before the main one.
+     - The step measurement now counts an excursion the other way before the main one against the
+       start (tests/test_measure_step.py). Attempt 6 is not kept.
+   * - 49
+     - Attempt 6, falling edge: the fall-back after the overshoot peak looks like a droop, so MX
+       fires 3.9 to 5.1 mA about 20 ns after the ramp, while VOUT is still high; rd does not
+       block it.
+     - serious
+     - Qualify the sensor by the output's level, or hold MXB and MXBV on for about 200 ns after
+       rd lets go.
+     - Attempt 6 is not kept.
+   * - 50
+     - Attempt 6, VIN step 3.0 to 3.6 V in 100 ns at 0 mA: MX and the overshoot sink fire against
+       each other, 14 to 15 MX pulses of up to 5.2 mA over 0.6 us at tt and ff_cold.
+     - moderate
+     - As 49.
+     - Attempt 6 is not kept; no bench steps VIN (papril:case:line_step).
+   * - 51
+     - Attempt 6, 0 to 10 mA in 100 ns droops 161 / 226 / 117 mV, more than the base design by 2
+       to 6 mV, since MX fires after the dip.
+     - moderate
+     - The light-load fast loop is the limit; a project step row at 0 to 10 mA.
+     - Attempt 6 is not kept. No row covers partial steps.
+   * - 52
+     - Attempt 6, VIN step 3.6 to 3.0 V in 100 ns at 0 mA: VOUT drops to 2.25 to 2.29 V; MX stays
+       off.
+     - moderate
+     - The main loop's line response.
+     - None yet (papril:case:line_step).
+   * - 53
+     - Attempt 6 at ff, 125 C, 3.6 V, 0 mA inherits the base design's failure: 739 uA at no load,
+       and rd rests high, so MX cannot fire there.
+     - serious, inherited
+     - Port onto the hot window's level shifter.
+     - The hot rows on main.
+   * - 54
+     - Attempt 6 under edge sequences 0.2 to 1 us apart: within 6 mV of the single edges.
+     - minor
+     - None beyond 48 and 49.
+     - papril:case:step_sequence.
+   * - 55
+     - Attempt 6 on a 1 us ramp to 10 mA: MX does not fire, and VOUT ends 11 mV high at ss_hot 3
+       us later.
+     - minor
+     - None for MX.
+     - papril:case:slow_ramp.

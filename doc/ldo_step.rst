@@ -745,7 +745,11 @@ now does (an excursion the other way before the main one counts against the star
 decks with ideal parts (scratch) held 60 to 67 mV at tt and 74 to 126 mV at ss_hot with a drive
 proportional to the droop's level (30 V/V, 1 ns late), but every real variant with that much gain
 and the sensor's lag hunted or overshot. Its dead zone at xn keeps only 1.3 times MXM's rest
-current at 4.5 sigma at ff_cold, and MXNK's own mismatch is not in the booster table.
+current at 4.5 sigma at ff_cold, and MXNK's own mismatch is not in the booster table. Its
+independent review found that the 181 mV at tt is a second dip, after MX has lifted the output
+132 mV above its start and fired the overshoot detector (finding 48), and that MX also fires
+into the fall-back after a falling edge's overshoot and against the overshoot sink after a fast
+VIN step (findings 49 and 50).
 
 Attempt 6 is built on the design before the hot window. Its circuit, ported onto the kept design
 in a scratch run (602ed79 with attempt 6's parts and the bleed at 100 uA), gave 227, 298 and
