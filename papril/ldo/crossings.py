@@ -131,9 +131,9 @@ def bench_body(text, bench):
     return body
 
 
-def device_models(text, names):
-    """Model of each named device in subcircuit ldo of the netlist text."""
-    inside, models = False, {}
+def ldo_lines(text):
+    """The fields of every line inside subcircuit ldo of the netlist text."""
+    inside = False
     for line in text.splitlines():
         fields = line.split()
         if not fields:
@@ -142,7 +142,15 @@ def device_models(text, names):
             inside = len(fields) > 1 and fields[1] == "ldo"
         elif fields[0].lower() == ".ends":
             inside = False
-        elif inside and fields[0][1:] in names and len(fields) > 5:
+        elif inside:
+            yield fields
+
+
+def device_models(text, names):
+    """Model of each named device in subcircuit ldo of the netlist text."""
+    models = {}
+    for fields in ldo_lines(text):
+        if fields[0][1:] in names and len(fields) > 5:
             models[fields[0][1:]] = fields[5]
     missing = [name for name in names if name not in models]
     if missing:
@@ -152,17 +160,10 @@ def device_models(text, names):
 
 def tail_devices(text):
     """The NMOS devices from va to VSS in subcircuit ldo: MT and the others that share its drain."""
-    inside, found = False, []
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt":
-            inside = len(fields) > 1 and fields[1] == "ldo"
-        elif fields[0].lower() == ".ends":
-            inside = False
-        elif (inside and fields[0].startswith("X") and len(fields) > 5 and fields[5].endswith("_nmos")
-              and fields[1] == "va" and fields[3] == "VSS"):
+    found = []
+    for fields in ldo_lines(text):
+        if (fields[0].startswith("X") and len(fields) > 5 and fields[5].endswith("_nmos")
+                and fields[1] == "va" and fields[3] == "VSS"):
             found.append(fields[0][1:])
     if "MT" not in found:
         raise CrossingError("no MT from va to VSS in subcircuit ldo")
