@@ -21,7 +21,7 @@ OFF_AT_REST = ("MRS", "MRL", "MRM", "MRV", "MSP", "MSF")
 CLASS_A = ("MTB", "MF3", "MF4")
 LIMIT = 0.05
 SIGMAS = (0.0, 3.0, 4.5)
-QUIESCENT = 500e-6
+QUIESCENT = budgets.QUIESCENT
 
 
 def sigma(design, small, large):
@@ -55,11 +55,12 @@ def offset_text(design, multiple):
     return head + found + body + ends + tail
 
 
-def deck(design, multiple, corner):
+def deck(design, multiple, corner, devices=("M1", *OFF_AT_REST, *CLASS_A), quantity="gm", extra=()):
+    """The offset copy at 0 mA with one op printing extra and the quantity of each device."""
     lines = budgets.header(f"boosters at rest at {corner.name}", corner)
     lines += [offset_text(design, multiple), f"VREF VREF 0 {sizing.VREF}", "XDUT VIN VOUT VOUT VREF VSS ldo"]
-    parts = [design.part(name) for name in ("M1", *OFF_AT_REST, *CLASS_A)]
-    names = [f"@n.xdut.x{part.name.lower()}.n{part.model}[gm]" for part in parts]
+    parts = [design.part(name) for name in devices]
+    names = [*extra, *(f"@n.xdut.x{part.name.lower()}.n{part.model}[{quantity}]" for part in parts)]
     lines += budgets.control("op", f"print {' '.join(names)}")
     return "\n".join(lines) + "\n", names
 
@@ -86,18 +87,13 @@ def rest_currents(design, rundir):
     rows = []
     for corner in sizing.CORNERS.values():
         for multiple in SIGMAS:
-            lines = budgets.header(f"rest currents at {corner.name}", corner)
-            lines += [offset_text(design, multiple), f"VREF VREF 0 {sizing.VREF}",
-                      "XDUT VIN VOUT VOUT VREF VSS ldo"]
-            parts = [design.part(name) for name in OFF_AT_REST]
-            names = ["i(vin)"] + [f"@n.xdut.x{part.name.lower()}.n{part.model}[ids]" for part in parts]
-            lines += budgets.control("op", f"print {' '.join(names)}")
+            text, names = deck(design, multiple, corner, OFF_AT_REST, "ids", ("i(vin)",))
             tag = f"currents_{corner.name}_{multiple:g}"
-            values = sizing.parse_values(sizing.run_ngspice("\n".join(lines) + "\n", rundir, tag), names)
+            values = sizing.parse_values(sizing.run_ngspice(text, rundir, tag), names)
             noload = -values["i(vin)"]
             if not noload > 0:
                 raise sizing.SizingError(f"no current from VIN at {corner.name}: {noload}")
-            currents = {part.name: abs(values[key]) for part, key in zip(parts, names[1:])}
+            currents = {name: abs(values[key]) for name, key in zip(OFF_AT_REST, names[1:])}
             rows.append((corner.name, multiple, noload, currents))
     return rows
 

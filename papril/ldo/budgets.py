@@ -526,7 +526,6 @@ class Bench:
 
         # the PSP model leaves the overlap capacitances out of cgg, about 30% of the gate charge
         gate = [f"@n.xpass.xm1.n{sizing.MODEL}[{q}]" for q in GATE_CAPS]
-        cgg = gate[0]
         columns = ["i(vout)", *gate] + [op_name(r, q) for r in replicas for q in ("ids", *GATE_CAPS)]
         scalars = ["i(vrefb)", "i(vsense)", op_name(md3, "cgg"),
                    *(f"@c.x{cap.name.lower()}0.c1[capacitance]" for cap in (cc, cd)),

@@ -26,7 +26,7 @@ def report(sizing):
     chosen = sizing.chosen
     status = "meets" if chosen.meets else "MISSES"
     lines.append(f"chosen {chosen.rows} rows, W {chosen.w_um:.0f} um, {chosen.strapped * 1e3:.2f} mA, {status} the limit")
-    used = sizing.used or chosen
+    used = sizing.used
     if used.rows != chosen.rows:
         lines.append(f"the LDO uses {used.rows} rows, W {used.w_um:.0f} um, {used.strapped * 1e3:.2f} mA, "
                      f"for the level shifter's low end")
@@ -61,9 +61,8 @@ def main(argv=None):
         if not args.pass_only:
             RUNS.mkdir(parents=True, exist_ok=True)
             with tempfile.TemporaryDirectory(prefix="budgets_", dir=RUNS) as scratch:
-                used = sizing.used or sizing.chosen
                 rows = budgets.budgets(design(sizing.array), args.rundir or scratch, straps=(
-                    used.source_ohms, used.drain_ohms))
+                    sizing.used.source_ohms, sizing.used.drain_ohms))
             print()
             print(budgets.report(rows))
             parts = design(sizing.array)

@@ -95,11 +95,11 @@ class Sizing:
     points: tuple
     budget: tuple
     others: tuple
-    used: Point = None
+    used: Point
 
     @property
     def meets(self):
-        return self.chosen.meets and (self.used is None or self.used.meets)
+        return self.chosen.meets and self.used.meets
 
 
 # kit values
