@@ -313,12 +313,16 @@ three orders under the limit, and the bench lists that figure as printed, since 
 otherwise take it for a wrong unit. The no-load current is 475 uA at ff_cold, where the
 resistors are low and every mirror runs about 10% high; the hand sum of the sizing gives 436 uA.
 
-The phase margin holds at every load and corner, with 1.8 degrees to spare at ff_cold, 10 mA, and
-0.8 degree at 20 mA, where the smallest margin lies between the specification's loads. The pole
-at vpg follows the load through MRD, and the hot window traded some of MRD for the level
-shifter's full-load end. Extraction will add capacitance on vpg and va and resistance in the Cc
-branch, and about 2 degrees go per pF on va, so this margin is unlikely to survive the layout as
-it stands (Design review of the LDO plan, findings 24 and 38).
+On the schematic the phase margin holds at every load and corner, with 1.8 degrees to spare at
+ff_cold, 10 mA, and 0.8 degree at 20 mA, where the smallest margin lies between the
+specification's loads. The pole at vpg follows the load through MRD, and the hot window traded
+some of MRD for the level shifter's full-load end. Extraction will add capacitance on vpg and va
+and resistance in the Cc branch, and about 2 degrees go per pF on va (Design review of the LDO
+plan, findings 24 and 38). These margins rest on the schematic's pass device, one instance of 800
+fingers, which the kit's model loads with far more drain capacitance than the layout's 800
+one-finger devices. With the extracted pass array in its place the margin fails the 45-degree row
+at ff_cold and tt at 10, 20 and 100 mA, and at ss_hot at 20 mA, before any wiring of va, vpg or
+the Cc branch is added.
 
 The gain margin now holds at the three corners, with 52.5 dB at worst. The conditional phase dip
 where the error amplifier hands the loop to the fast loop, which made the row miss before the hot
